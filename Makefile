@@ -1,0 +1,62 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+LNA := signoff/lna.toml
+SIGNOFF_CONFIGS ?= $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?=
+CORNER ?= tt
+LOGS := build/test
+
+TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
+
+.PHONY: all deps test sim trim clean
+
+# The main job: every bench of the whole LNA at the typical corner, then one table.
+all: deps
+	@status=0; \
+	for bench in $(TYPICAL_BENCHES); do \
+	  $(SIGNOFF) sim $(LNA) $$bench --corner tt || status=1; \
+	done; \
+	first=1; \
+	for bench in $(TYPICAL_BENCHES); do \
+	  table=build/signoff/lna.sim.$$bench/spec/table.md; \
+	  [ -f $$table ] || { echo "error: $$bench left no $$table"; status=1; continue; }; \
+	  if [ $$first = 1 ]; then cat $$table; first=0; else tail -n +3 $$table; fi; \
+	done; \
+	exit $$status
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy scikit-rf pytest
+
+# An empty SIGNOFF_CONFIGS on the command line leaves the sign-off runs out, and anywhere else fails.
+test: deps
+	$(PYTHON) -m pytest -rxX
+	@if [ -z "$(strip $(SIGNOFF_CONFIGS))" ]; then \
+	  if [ "$(origin SIGNOFF_CONFIGS)" = "command line" ]; then \
+	    echo "SIGNOFF_CONFIGS is empty, so no configuration was run through signoff"; exit 0; \
+	  fi; \
+	  echo "error: no configuration to run (SIGNOFF_CONFIGS is empty)"; exit 1; \
+	fi; \
+	mkdir -p $(LOGS); status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config 2>&1 | tee $$log || status=1; \
+	  verdict=$$(grep '^SIGNOFF ' $$log | tail -n 1); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"* | "SIGNOFF OPEN"*) ;; \
+	    *) echo "error: $$config ended without a passing verdict ($${verdict:-none})"; status=1 ;; \
+	  esac; \
+	done; \
+	exit $$status
+
+sim:
+	@[ -n "$(BENCH)" ] || { echo "error: give the bench, as in make sim BENCH=probe CORNER=tt"; exit 1; }
+	$(SIGNOFF) sim $(LNA) $(BENCH) --corner $(CORNER)
+
+trim:
+	$(PYTHON) -m lna_measure.make_trim
+
+clean:
+	rm -rf build .pytest_cache lna_measure/__pycache__ tests/__pycache__

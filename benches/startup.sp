@@ -1,0 +1,27 @@
+* startup: supply ramp of tramp with EN tied to VDD
+.include design/lna.sp
+.param tramp=100n
+
+xlna rfin rfout tone vdet_in vdet_out vdd test vdd vss lna
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+
+* PINS AND PORTS
+vtest test 0 0
+rsrc rfin 0 50
+rload rfout 0 50
+
+* The final current is the mean over the last 0.5 us of a 5 us record, and t95
+* is the last time the supply current rises through 95 % of it.
+.control
+tran 1n 5u 0 5n
+let isupply = -i(vdd)
+meas tran ifinal avg isupply from=4.5u to=5u
+let i95 = 0.95 * ifinal
+meas tran t95 when isupply=i95 rise=last
+let t95_us = t95 * 1e6
+let ifinal_ma = ifinal * 1e3
+echo "t95_us = $&t95_us"
+echo "ifinal_ma = $&ifinal_ma"
+.endc
+.end

@@ -1,0 +1,25 @@
+.subckt buffer col rfout nbuf vdd vss
+
+* FOLLOWER
+* The series base resistor cancels the follower's negative input resistance
+* at the load node.
+xrb4 col b4 vss rsil w=2u l=2u b=0        ; 10 ohm
+xq4_1 vdd b4 e4 vss npn13G2 Nx=4          ; four units share 2 mA
+xq4_2 vdd b4 e4 vss npn13G2 Nx=4
+xq4_3 vdd b4 e4 vss npn13G2 Nx=4
+xq4_4 vdd b4 e4 vss npn13G2 Nx=4
+
+* SINK
+* The emitter sits near VDD - 0.85 V, up to 1.9 V at 2.75 V, so the sink is a
+* thick-oxide device. Fifty 5 um fingers copy the two of the bias block's diode.
+xmsink e4 nbuf vss vss sg13_hv_nmos w=250u l=1u ng=50 as=47.6p ad=42.5p ps=297u pd=267u   ; 2 mA
+
+* OUTPUT COUPLING
+xco e4 rfout cap_cmim w=36.5u l=36.5u      ; 2 pF
+
+* WIRE LOADS
+* Estimates, to be replaced by extraction.
+cw_b4 b4 vss 10f
+cw_e4 e4 vss 20f
+
+.ends buffer

@@ -1,0 +1,17 @@
+.include darlington.sp
+.include cascode.sp
+.include bias.sp
+.include detector.sp
+
+.subckt lna_core b1 e1 b2x e2 feed col det_a det_b vdet_in vdet_out nbuf en test vdd vss
+
+xpair b1 e1 b2x e2 c2 vdd vss darlington
+xcascode col c2 icb vdd vss cascode
+xbias vdd vss en test feed icb nbuf ndet bias
+
+* DETECTORS
+* Identical instances side by side, A on the tone divider and B on RFOUT.
+xdet_in det_a vdet_in ndet vdd vss detector
+xdet_out det_b vdet_out ndet vdd vss detector
+
+.ends lna_core

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure below was met while the first circuit was built. The figures come
+from ngspice runs of the schematic at the typical corner unless stated.
+
+Negative input resistance below the band
+----------------------------------------
+
+With a 3 kohm shunt at RFIN the input was matched in band, but S11 rose above
+0 dB near 1.9 GHz and Rollett K fell below zero there. Below its resonance the Lt
+branch is capacitive, and Q1's current gain (about fT/f with a phase near -90
+degrees) turns a capacitive emitter load into a negative resistance at the base.
+A first fix with 1 kohm held K positive at the design current, but K fell below
+zero again at 3 GHz once I2 dropped from 4.8 to 3.5 mA, because the pair's
+loop gain and the match move together with I2.
+
+Fix: a 910 ohm rppd shunt at RFIN, tuned together with Cb and Lg, with the
+damping checked at 3 mA and at 4 mA of I2 with an ideal bias at tt. K stays above
+25 from 0.05 to 20 GHz over that range, at a cost of about 0.2 dB of noise figure.
+The fix is not yet enough at the corners. At ss_cold the bias gives only 2.6 mA
+of I2, and K falls below zero near 3.1 GHz again (first signoff run of the whole
+circuit). That row is on the pending list.
+
+Bias feed noise at Q1's base
+----------------------------
+
+A 10 kohm rppd feed from the bias replica to Q1's base added about 0.4 dB of
+noise figure. Behind the series resonance of Lg the base node sees a high source
+impedance, so the feed's noise current is not shorted by the source.
+
+Fix: the feed joins the input between Cb and Lg, where the source impedance is
+near 50 ohm and the same resistor adds only a few hundredths of a dB. DC reaches
+Q1's base through Lg.
+
+Noise of a resistor held at 290 K
+---------------------------------
+
+The noise bench first held its 50 ohm source resistor at 16.85 C with the
+resistor's own ``temp`` parameter, so that the noise figure would be referred to
+290 K at the hot corners. In ngspice 45 a resistor given ``temp=T`` produces the
+noise of T plus the nominal temperature, not of T, so the source was about
+17 % noisier than 290 K and the figure read low.
+
+Fix: the source resistor is noiseless (``noisy=0``) and the noise figure is
+computed from the input-referred noise against 4 k T0 50 ohm with T0 = 290 K.
+A test that runs the ``temp=16.85`` form is kept as an expected failure, so a
+later ngspice that fixes it will show.
+
+No pi in parameter expressions
+------------------------------
+
+The coil model first computed its series resistance as ``2*pi*5.5e9*l/10``.
+ngspice does not define ``pi`` in netlist expressions and stopped on every deck.
+
+Fix: the coil uses the constant 3.4558e9 ohm per henry.
+
+Detector B misread at the planned test level
+--------------------------------------------
+
+With the injection set for about 45 mV peak at each detector, the estimate missed
+the 1 dB limit by up to 2.6 dB at the corners after the trim (ff_cold worst). The
+amplifier's output at that level carries a second harmonic near -10 dBc at the
+load, and an envelope detector near its square-law region reads the harmonic as
+extra amplitude. The fundamental gain itself moved by only 0.17 dB with level.
+
+Fix: the attenuator was raised to 1.12 kohm and the divider to detector A made
+1/8, so both detectors work near 10 to 15 mV peak, where they read power and the
+harmonic hardly counts. The DC level of the injection reading was lowered to
+0.1 V EMF, because the switch's on-resistance grows with its own drop.
