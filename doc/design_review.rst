@@ -3,7 +3,8 @@ Design review
 
 The plan of the amplifier was reviewed before any design work, and again after a
 second reading of the plan against the specification. Each finding below was worked
-as a concrete case at its worst corner. The table gives the fix that went into the
+as a concrete case at its worst corner, by hand from the kit's model parameters and
+not by simulation, so the figures in the failing cases are estimates. The table gives the fix that went into the
 design and the test or run that now covers it. Where a run is still pending, the
 row is on the pending list that CI prints.
 
@@ -139,13 +140,17 @@ worked through the same cases as above.
   move VCB with Q1's current.
 * The bias feed of Q1 joins the input between the DC block and Lg, where the
   impedance is near 50 ohm. At the base of Q1, behind the series resonance of Lg,
-  a 10 kohm feed added about 0.4 dB of noise figure.
+  a 10 kohm feed added about 0.4 dB of noise figure in a tuning run with ideal
+  passives at tt.
 * A shunt rppd of 910 ohm at RFIN holds the input resistance positive below the
   band. Without it, the Lt branch turns capacitive near 2 to 3 GHz and Q1's current
   gain makes the input resistance negative, so that K went below zero at 3 GHz once
-  I2 fell to 3.5 mA. The resistor costs about 0.2 dB of noise figure.
+  I2 fell to 3.5 mA. The resistor costs about 0.2 dB of noise figure. Both figures
+  are from tuning runs at tt with an ideal bias (see the design failures).
 * The test level is lower than planned. Both detectors work near 10 to 15 mV peak
   instead of about 45 mV, with a 1.12 kohm attenuator and a 1/8 divider to detector
   A, because at 45 mV the output's second harmonic moved detector B's reading by up
-  to 2.6 dB. The accept window of the DC ratio is 0.022 to 0.046, from the corner
-  extremes of 0.028 and 0.038 plus margin.
+  to 2.6 dB (testmode bench at the five corners, earlier test path). The accept
+  window of the DC ratio is 0.022 to 0.046, from the corner extremes of 0.028
+  (ss_hot) and 0.038 (ff_cold) plus 20 %, as the testmode bench printed them in the
+  sign-off run of 2026-12-23 that the README tables.

@@ -1,13 +1,17 @@
 Design failures
 ===============
 
-Each failure below was met while the first circuit was built. The figures come
-from ngspice runs of the schematic at the typical corner unless stated.
+Each failure below was met while the first circuit was built. Every figure is
+from the schematic. Each note names the run that gave its figures. The tuning
+runs were scratch decks of the whole amplifier at tt, with an ideal voltage
+source and resistor standing in for the bias block, and they are not kept in the
+repository. The sign-off run is the `signoff run signoff/lna.toml` of
+2026-12-23 whose table is in the README.
 
 Negative input resistance below the band
 ----------------------------------------
 
-With a 3 kohm shunt at RFIN the input was matched in band, but S11 rose above
+In the tuning runs (.sp from 0.05 to 20 GHz), with a 3 kohm shunt at RFIN the input was matched in band, but S11 rose above
 0 dB near 1.9 GHz and Rollett K fell below zero there. Below its resonance the Lt
 branch is capacitive, and Q1's current gain (about fT/f with a phase near -90
 degrees) turns a capacitive emitter load into a negative resistance at the base.
@@ -18,19 +22,20 @@ loop gain and the match move together with I2.
 Fix: a 910 ohm rppd shunt at RFIN, tuned together with Cb and Lg, with the
 damping checked at 3 mA and at 4 mA of I2 with an ideal bias at tt. K stays above
 25 from 0.05 to 20 GHz over that range, at a cost of about 0.2 dB of noise figure.
-The fix is not yet enough at the corners. At ss_cold the bias gives only 2.6 mA
-of I2, and K falls below zero near 3.1 GHz again (first signoff run of the whole
-circuit). That row is on the pending list.
+The fix is not yet enough at the corners. In the sign-off run, the bias gives
+only 2.6 mA of I2 at ss_cold, and K falls below zero near 3.1 GHz again. That row
+is on the pending list.
 
 Bias feed noise at Q1's base
 ----------------------------
 
-A 10 kohm rppd feed from the bias replica to Q1's base added about 0.4 dB of
-noise figure. Behind the series resonance of Lg the base node sees a high source
+In a tuning run with ideal passives (.noise at tt), a 10 kohm feed from the bias
+to Q1's base added about 0.4 dB of noise figure. Behind the series resonance of Lg the base node sees a high source
 impedance, so the feed's noise current is not shorted by the source.
 
 Fix: the feed joins the input between Cb and Lg, where the source impedance is
-near 50 ohm and the same resistor adds only a few hundredths of a dB. DC reaches
+near 50 ohm. The same tuning runs put the resistor's share there at a few
+hundredths of a dB. DC reaches
 Q1's base through Lg.
 
 Noise of a resistor held at 290 K
@@ -40,7 +45,9 @@ The noise bench first held its 50 ohm source resistor at 16.85 C with the
 resistor's own ``temp`` parameter, so that the noise figure would be referred to
 290 K at the hot corners. In ngspice 45 a resistor given ``temp=T`` produces the
 noise of T plus the nominal temperature, not of T, so the source was about
-17 % noisier than 290 K and the figure read low.
+17 % noisier than 290 K and the figure read low. The test
+``test_ngspice_noise_is_referred_to_290_kelvin`` shows this on a 50 ohm deck at
+85 C.
 
 Fix: the source resistor is noiseless (``noisy=0``) and the noise figure is
 computed from the input-referred noise against 4 k T0 50 ohm with T0 = 290 K.
@@ -58,13 +65,16 @@ Fix: the coil uses the constant 3.4558e9 ohm per henry.
 Detector B misread at the planned test level
 --------------------------------------------
 
-With the injection set for about 45 mV peak at each detector, the estimate missed
-the 1 dB limit by up to 2.6 dB at the corners after the trim (ff_cold worst). The
+With the injection set for about 45 mV peak at each detector, the testmode bench
+(run through `signoff sim` at the five corners, on the earlier test path) missed
+the 1 dB limit by up to 2.6 dB after the trim, with ff_cold worst. The
 amplifier's output at that level carries a second harmonic near -10 dBc at the
 load, and an envelope detector near its square-law region reads the harmonic as
-extra amplitude. The fundamental gain itself moved by only 0.17 dB with level.
+extra amplitude. The harmonic and the 0.17 dB change of the fundamental gain with level were read
+from scratch transients of the whole amplifier at tt.
 
 Fix: the attenuator was raised to 1.12 kohm and the divider to detector A made
 1/8, so both detectors work near 10 to 15 mV peak, where they read power and the
-harmonic hardly counts. The DC level of the injection reading was lowered to
+harmonic hardly counts. In the sign-off run the estimate error is now 0.41 dB at
+worst (ff_cold). The DC level of the injection reading was lowered to
 0.1 V EMF, because the switch's on-resistance grows with its own drop.

@@ -63,7 +63,8 @@ The figures below come from one run of `signoff run signoff/lna.toml` on the
 schematic (every block as transistors, no layout), made on 2026-12-23 with the
 design as committed here. The typical column is the tt run at 2.5 V and 27 C. The
 worst column is the worst over the five corners of the sign-off configuration, as
-signoff's `spec/table.md` gives it. Rows marked open are on the pending list.
+signoff's `spec/table.md` gives it. Rows marked open or missed are on the pending list
+(`signoff/pending`) with their reasons.
 
 | Figure | Limit | Typical (schematic) | Worst (schematic) | Status |
 |---|---|---|---|---|
@@ -83,6 +84,7 @@ signoff's `spec/table.md` gives it. Rows marked open are on the pending list.
 | test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.41 dB (ff_cold) | met |
 | test-mode estimate, 20 mismatch samples at tt | at most 1 dB | | 0.083 dB | met |
 | model S21 against the transistors | at most 0.5 dB | not measured | | open, no model yet |
+| IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | not measured | | open, no model yet |
 | largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.40 V | 1.48 V (ff_cold) | met |
 | bias at 95 % after EN rises (own row) | at most 2 us | 0.26 us | 0.40 us (ss_cold) | met |
 | test mode with the tone off rejects the part (own row) | rejected | rejected | every corner rejected | met |
