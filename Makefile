@@ -11,7 +11,7 @@ LOGS := build/test
 
 TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
 
-.PHONY: all deps test sim trim clean
+.PHONY: all deps test sim trim crossings clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
 all: deps
@@ -54,6 +54,20 @@ test: deps
 sim:
 	@[ -n "$(BENCH)" ] || { echo "error: give the bench, as in make sim BENCH=probe CORNER=tt"; exit 1; }
 	$(SIGNOFF) sim $(LNA) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest benches at the crossings of the specification's ranges, outside CI.
+CROSSINGS := ss_cold ff_hot_low ss_passives_bcs_cold ss_passives_bcs_hot ff_passives_wcs_cold ff_passives_wcs_hot
+CROSSING_BENCHES := sp noise idle startup startup_enable tran detector_law testmode testmode_tone_off
+crossings: deps
+	@mkdir -p build/crossings; log=build/crossings/crossings.log; : > $$log; status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner" | tee -a $$log; \
+	    $(SIGNOFF) sim crossings/lna_crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a $$log || status=1; \
+	  done; \
+	done; \
+	grep -E '^row .*(missed|not measured)' $$log || echo "no row missed at the crossings"; \
+	echo "log in $$log"; exit $$status
 
 trim:
 	$(PYTHON) -m lna_measure.make_trim
