@@ -11,7 +11,7 @@ LOGS := build/test
 
 TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
 
-.PHONY: all deps test sim trim clean
+.PHONY: all deps test sim trim kit-rules clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
 all: deps
@@ -28,7 +28,7 @@ all: deps
 	exit $$status
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy scikit-rf pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy scikit-rf pytest klayout
 
 # An empty SIGNOFF_CONFIGS on the command line leaves the sign-off runs out, and anywhere else fails.
 test: deps
@@ -57,6 +57,10 @@ sim:
 
 trim:
 	$(PYTHON) -m lna_measure.make_trim
+
+# The project's own check of LU.b and the wide-metal spacing on the drawn core
+kit-rules:
+	$(PYTHON) layout/kit_rules.py build/layout/lna_core.gds lna_core
 
 clean:
 	rm -rf build .pytest_cache lna_measure/__pycache__ tests/__pycache__
