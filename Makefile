@@ -11,7 +11,7 @@ LOGS := build/test
 
 TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
 
-.PHONY: all deps test sim trim kit-rules clean
+.PHONY: all deps test sim trim layout-blocks kit-rules clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
 all: deps
@@ -57,6 +57,10 @@ sim:
 
 trim:
 	$(PYTHON) -m lna_measure.make_trim
+
+# The block cells of lna_core, each drawn alone into build/layout/BLOCK.gds
+layout-blocks:
+	$(PYTHON) layout/lna_core.py build/layout
 
 # The project's own check of LU.b and the wide-metal spacing on the drawn core
 kit-rules:

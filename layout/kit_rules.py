@@ -69,8 +69,10 @@ def place(box, dbu):
 
 # LU.B
 # A tie is pSD Activ outside every well that carries a contact and lies outside the
-# bipolar marker. The outer ring of an npn13G2 PCell has no contact, so it ties the
-# substrate to nothing and does not count here, although the kit's deck counts it.
+# bipolar marker. The kit's deck also counts the outer pSD ring of an npn13G2, which
+# passes the N+ collector contact inside it. The PCell draws that ring without a
+# contact, so it ties the substrate to nothing, and here every npn13G2 needs a
+# contacted tie within 20 um of its collector.
 def latchup(layout, top):
     dbu = layout.dbu
     activ = flat(layout, top, ACTIV)

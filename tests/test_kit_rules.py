@@ -9,6 +9,8 @@ import pytest
 from conftest import ROOT
 
 SCRIPT = ROOT / "layout" / "kit_rules.py"
+sys.path.insert(0, str(ROOT / "layout"))
+import lna_core  # noqa: E402  registers the kit's PCell library SG13_dev
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "kit_rules.toml").read_text())["case"]
 
 # Layer numbers from the kit's DRC layer table
@@ -46,7 +48,11 @@ def draw(case, layer, path):
     def box(name, x1, y1, x2, y2):
         target.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(x1, y1, x2, y2))
 
-    for name, x1, y1, x2, y2 in case["shapes"]:
+    for name, params, x, y in case.get("devices", []):
+        device = layout.create_cell(name, "SG13_dev", params)
+        target.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
+
+    for name, x1, y1, x2, y2 in case.get("shapes", []):
         if name == "tie":
             box("Activ", x1, y1, x2, y2)
             box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)

@@ -2,7 +2,8 @@
 # A shape is [layer, x1, y1, x2, y2] in um. The layer "tie" stands for a contacted
 # substrate tie: Activ, pSD 0.03 um around it and one 0.16 um Cont at its centre.
 # A case with "on" is drawn once on each of those layers, its shapes on "metal" go
-# there, and an expected rule "Mn.x" becomes the rule of that layer.
+# there, and an expected rule "Mn.x" becomes the rule of that layer. A case with
+# "devices" also places SG13_dev PCells, each as [name, parameters, x, y].
 # Rules not named under violations must give none. "place" is the box of the one
 # violation expected, within 0.01 um.
 
@@ -94,6 +95,16 @@ name = "lu_b_tie_inside_bipolar_marker"
 shapes = [["Activ", 0, 0, 5, 2], ["tie", -3, 0, -2, 2], ["TRANS", -3.5, -0.5, -1.5, 2.5]]
 violations = { "LU.b" = 1 }
 place = [0, 0, 5, 2]
+
+[[case]]
+name = "lu_b_npn13G2_collector_without_tie"
+devices = [["npn13G2", { Nx = 5 }, 0, 0]]
+violations = { "LU.b" = 1 }
+place = [-0.925, 0.98, 8.325, 1.28]
+
+[[case]]
+name = "lu_b_npn13G2_beside_ptap1"
+devices = [["npn13G2", { Nx = 5 }, 0, 0], ["ptap1", { w = "1u", l = "7u" }, 11, -3.3]]
 
 # METAL1, M1.E
 [[case]]
