@@ -268,38 +268,38 @@ def darlington(layout, labelled=True):
     # Q1 AND Q2 COLUMNS
     # Metal3 straps for the emitter (e1, e2) and collector (vc1, c2) run over each
     # column, the bases (b1, b2) leave on Metal2 to the left.
-    _, bottom, top = npn_column(cell, q1, 8, 0.0, 0.0, (-0.9, 0.9), (1.5, 2.75), (-5.5, -3.5))
-    npn_column(cell, q2, 8, q2_x, 0.0, (-0.9, 3.9), (4.5, 8.3), (-5.8, -3.8))
+    _, bottom, top = npn_column(cell, q1, 8, 0.0, 0.0, (-0.9, 0.6), (1.75, 2.75), (-5.5, -3.5))
+    npn_column(cell, q2, 8, q2_x, 0.0, (-0.9, 2.7), (5.1, 8.3), (-5.8, -3.8))
     q1_tie = substrate_tie(cell, 5.35, bottom, top, bridge=5.2)
     q2_tie = substrate_tie(cell, q2_x + 10.9, bottom, top, bridge=q2_x + 10.75)
 
     b1 = cell.rect("Metal2", box(-5.5, -8.0, -3.5, top - 3.0))
-    e1 = cell.rect("Metal3", box(-0.9, -7.77, 0.9, top))
-    vc1 = cell.rect("Metal3", box(1.5, -8.42, 2.75, top))
+    e1 = cell.rect("Metal3", box(-0.9, -7.77, 0.6, top))
+    vc1 = cell.rect("Metal3", box(1.75, -8.42, 2.75, top))
     b2 = cell.rect("Metal2", box(q2_x - 5.8, -6.47, q2_x - 3.8, top - 3.0))
-    e2 = cell.rect("Metal3", box(q2_x - 0.9, -9.5, q2_x + 3.9, top))
-    c2 = cell.rect("Metal3", box(q2_x + 4.5, bottom, q2_x + 8.3, top + 3.0))
+    e2 = cell.rect("Metal3", box(q2_x - 0.9, -9.5, q2_x + 2.7, top))
+    c2 = cell.rect("Metal3", box(q2_x + 5.1, bottom, q2_x + 8.3, top + 3.0))
 
     # BASE-EMITTER CAPACITORS OVER THE COLUMNS
     cx1 = cell.place(Device(layout, "cmim", w="10.6u", l="10.6u"), -5.8, 8.0)
-    cell.stack(box(-0.9, 9.0, 0.9, 17.6), "Metal3", "Metal5")
+    cell.stack(box(-0.9, 9.0, 0.6, 17.6), "Metal3", "Metal5")
     top_plate_tab(cell, cx1["top"][1], mim_box(cx1), "bottom", -4.5, "Metal2")
     cx2 = cell.place(Device(layout, "cmim", w="24.2u", l="24.2u"), 6.6, 8.0)
-    cell.stack(box(q2_x - 0.8, 9.0, q2_x + 3.8, 31.2), "Metal3", "Metal5")
+    cell.stack(box(q2_x - 0.8, 9.0, q2_x + 2.6, 31.2), "Metal3", "Metal5")
     top_plate_tab(cell, cx2["top"][1], mim_box(cx2), "bottom", 8.3, "Metal2")
 
     # VC1 DECOUPLING
     cvc1 = cell.place(Device(layout, "cmim", w="45u", l="45u"), -52.6, -10.0)
     pad = top_plate_tab(cell, cvc1["top"][1], mim_box(cvc1), "right", 30.7, "Metal4")
     cell.rect("Metal4", box(pad.left, 30.1, 2.75, 31.3))
-    cell.stack(box(1.5, 30.1, 2.75, 31.3), "Metal3", "Metal4")
+    cell.stack(box(1.75, 30.1, 2.75, 31.3), "Metal3", "Metal4")
     vss_drop = bottom_plate_tab(cell, cvc1["bottom"][1], "bottom", -30.0, "Metal1")
 
     # RESISTORS
     re1 = cell.place(Device(layout, "rppd", w="2u", l="4.1u", b=0), -1.0, -12.0)
-    cell.stack(box(-0.9, re1["2"][1].bottom, 0.9, re1["2"][1].top), "Metal1", "Metal3")
+    cell.stack(box(-0.9, re1["2"][1].bottom, 0.6, re1["2"][1].top), "Metal1", "Metal3")
     rc1 = cell.place(Device(layout, "rppd", w="2u", l="3.45u", b=0), 2.5, -12.0)
-    cell.rect("Metal3", box(1.5, rc1["2"][1].bottom, rc1["2"][1].right, rc1["2"][1].top))
+    cell.rect("Metal3", box(1.75, rc1["2"][1].bottom, rc1["2"][1].right, rc1["2"][1].top))
     cell.stack(rc1["2"][1], "Metal1", "Metal3")
     rb2 = cell.place(Device(layout, "rsil", w="10u", l="0.5u"), q2_x - 5.8, -7.0)
     cell.stack(box(q2_x - 5.8, rb2["2"][1].bottom, q2_x - 3.8, rb2["2"][1].top), "Metal1", "Metal2")
@@ -333,33 +333,37 @@ def cascode(layout, labelled=True):
     q3 = Device(layout, "npn13G2", Nx=5)
 
     # Q3 COLUMN
-    # Same straps as Q2, so the emitter strap (c2) can sit straight over Q2's collector strap.
-    _, bottom, top = npn_column(cell, q3, 8, 0.0, 0.0, (-0.9, 3.9), (4.5, 8.3), (-5.8, -3.8))
+    # Same straps as Q2, so the emitter strap (c2) meets Q2's collector strap when the
+    # cell sits on the pair, 6 um to the right of Q2. Nothing else lies below.
+    _, bottom, top = npn_column(cell, q3, 8, 0.0, 0.0, (-0.9, 2.7), (5.1, 8.3), (-5.8, -3.8))
     tie = substrate_tie(cell, 10.9, bottom, top, bridge=10.75)
-    icb = cell.rect("Metal2", box(-5.8, -6.97, -3.8, top - 3.0))
-    c2 = cell.rect("Metal3", box(-0.9, -8.0, 3.9, top))
-    col = cell.rect("Metal3", box(4.5, bottom, 8.3, top + 3.0))
+    icb = cell.rect("Metal2", box(-5.8, bottom, -3.8, top - 3.0))
+    c2 = cell.rect("Metal3", box(-0.9, -8.0, 2.7, top))
+    col = cell.rect("Metal3", box(5.1, bottom, 8.3, top + 3.0))
 
-    # BASE FEED AND DAMPING
-    rcb = cell.place(Device(layout, "rppd", w="1u", l="10.35u", b=0), -5.3, -16.0)
-    cell.stack(box(rcb["2"][1].left, rcb["2"][1].bottom, rcb["2"][1].right, rcb["2"][1].top), "Metal1", "Metal2")
-    rdec = cell.place(Device(layout, "rsil", w="4u", l="2u"), -10.5, -9.0)
-    cell.stack(rdec["2"][1], "Metal1", "Metal2")
-    cell.rect("Metal2", box(rdec["2"][1].left, rdec["2"][1].bottom, icb.right, rdec["2"][1].top))
+    # BASE FEED
+    rcb = cell.place(Device(layout, "rppd", w="1u", l="10.35u", b=0), -8.3, 20.0)
+    feed = rcb["2"][1]
+    cell.rect("Metal1", box(feed.left, feed.bottom, icb.right, feed.top))
+    cell.stack(box(icb.left, feed.bottom, icb.right, feed.top), "Metal1", "Metal2")
 
-    # DECOUPLING
-    cdec = cell.place(Device(layout, "cmim", w="45u", l="45u"), -60.0, -15.0)
+    # DAMPED DECOUPLING
+    rdec = cell.place(Device(layout, "rsil", w="4u", l="2u"), -14.0, 40.0)
+    damp = rdec["2"][1]
+    cell.rect("Metal1", box(damp.left, damp.bottom, icb.right, damp.top))
+    cell.stack(box(icb.left, damp.bottom, icb.right, damp.top), "Metal1", "Metal2")
+    cdec = cell.place(Device(layout, "cmim", w="45u", l="45u"), -62.0, 0.0)
     pad = top_plate_tab(cell, cdec["top"][1], mim_box(cdec), "right", rdec["1"][1].center().y, "Metal1")
     vcb_dec = cell.rect("Metal1", box(pad.left, rdec["1"][1].bottom, rdec["1"][1].right, rdec["1"][1].top))
-    vss_drop = bottom_plate_tab(cell, cdec["bottom"][1], "bottom", -37.5, "Metal1")
+    vss_drop = bottom_plate_tab(cell, cdec["bottom"][1], "bottom", -40.0, "Metal1")
 
     # SUPPLY RAILS
-    vss = cell.rect("Metal1", box(vss_drop.left, -20.0, tie.right, -19.0))
-    vdd = cell.rect("Metal2", box(-7.0, -22.5, -2.5, -21.0))
-    cell.rect("Metal1", box(vss_drop.left, -19.0, vss_drop.right, vss_drop.bottom))
-    cell.rect("Metal1", box(tie.left, -19.0, tie.right, tie.bottom))
+    vss = cell.rect("Metal1", box(vss_drop.left, -5.0, tie.right, -4.0))
+    vdd = cell.rect("Metal2", box(-10.0, -7.5, -6.0, -6.0))
+    cell.rect("Metal1", box(vss_drop.left, -4.0, vss_drop.right, vss_drop.bottom))
+    cell.rect("Metal1", box(tie.left, -4.0, tie.right, tie.bottom))
     cell.stack(rcb["1"][1], "Metal1", "Metal2")
-    cell.rect("Metal2", box(rcb["1"][1].left, -21.0, rcb["1"][1].right, rcb["1"][1].top))
+    cell.rect("Metal2", box(rcb["1"][1].left, -6.0, rcb["1"][1].right, rcb["1"][1].top))
 
     # LABELS
     cell.label("col", "Metal3", box(col.left, col.top - 1.0, col.right, col.top))
