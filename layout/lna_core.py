@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 sys.dont_write_bytecode = True
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+if "PDK_ROOT" not in os.environ:
+    sys.exit("error: PDK_ROOT is not set, so the kit's PCells cannot be found")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
@@ -71,8 +73,8 @@ class Cell:
         return shape
 
     # DEVICES
-    def place(self, device, x, y, mirror=False):
-        trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
+    def place(self, device, x, y):
+        trans = db.DCplxTrans(1.0, 0.0, False, x, y)
 
         # MIMs may lie over devices, but never over each other, nor devices over devices
         level = "top" in device.terminals
