@@ -1,6 +1,6 @@
 * startup_enable: EN rising 2 us after a settled supply
 .include design/lna.sp
-.param ten=2u
+.param ten=2u test_level=0
 
 xlna rfin rfout tone vdet_in vdet_out en test vdd vss lna
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -9,11 +9,13 @@ vss vss 0 0
 * PINS AND PORTS
 ven en_drive 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 ren en_drive en 1k
-vtest test 0 0
+* test_level set to the supply gives the standby current in test mode.
+vtest test 0 {test_level}
 rsrc rfin 0 50
 rload rfout 0 50
 
-* Same figure as the supply-ramp bench, counted from the EN edge.
+* Same figure as the supply-ramp bench, counted from the EN edge. ioff_ua is the
+* supply current with EN low, read before the edge.
 .control
 tran 1n 7u 0 5n
 let isupply = -i(vdd)

@@ -1,12 +1,29 @@
 .subckt bias vdd vss en test b1 icb nbuf ndet
 
 * PTAT CORE
-* Mirror copies are built from 4u/2u fingers at 5 uA each, so the replica source
-* stays saturated with 0.5 V across it at 2.25 V and -40 C.
-xmpb pbias pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 20 uA diode, four fingers
-xmpa ptat_base pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; equal copy into QA
-xmenable pbias en ptat_collector vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; switch, small drop at 20 uA
-xqa1 ptat_base ptat_base vss vss npn13G2v Nx=1   ; 16 units against 128 in QB, ratio 1 to 8
+* QA carries four times QB's current on an eighth of its area, so the loop
+* resistor holds VT ln 32. The replica offset below scales this drop by about six
+* in I2, so its area error is held near 0.6 % by 96 instances and the large ratio.
+* Each mirror finger is 2u/4u at 1.25 uA, about 0.4 V of overdrive, which leaves
+* the feed pull-up saturated with 0.5 V across it at 2.25 V and -40 C.
+xmpb1 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 10 uA diode
+xmpb2 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb3 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb4 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb5 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb6 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb7 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb8 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa1 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; 40 uA into QA
+xmpa2 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpa3 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpa4 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpa5 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpa6 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpa7 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpa8 ptat_base pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmenable pbias en ptat_collector vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; switch, small drop at 10 uA
+xqa1 ptat_base ptat_base vss vss npn13G2v Nx=1   ; 32 units
 xqa2 ptat_base ptat_base vss vss npn13G2v Nx=1
 xqa3 ptat_base ptat_base vss vss npn13G2v Nx=1
 xqa4 ptat_base ptat_base vss vss npn13G2v Nx=1
@@ -22,8 +39,24 @@ xqa13 ptat_base ptat_base vss vss npn13G2v Nx=1
 xqa14 ptat_base ptat_base vss vss npn13G2v Nx=1
 xqa15 ptat_base ptat_base vss vss npn13G2v Nx=1
 xqa16 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa17 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa18 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa19 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa20 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa21 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa22 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa23 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa24 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa25 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa26 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa27 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa28 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa29 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa30 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa31 ptat_base ptat_base vss vss npn13G2v Nx=1
+xqa32 ptat_base ptat_base vss vss npn13G2v Nx=1
 * QB hangs under the PMOS diode and sees up to 1.7 V, so the pair is npn13G2v.
-xqb1 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4   ; 32 instances hold the area ratio to 3 % sigma
+xqb1 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4   ; 256 units
 xqb2 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
 xqb3 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
 xqb4 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
@@ -55,19 +88,53 @@ xqb29 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
 xqb30 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
 xqb31 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
 xqb32 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
-xrloop ptat_emitter vss vss rppd w=1u l=10.3u b=0   ; 2.7 kohm, VT ln 8 at 20 uA
+xqb33 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb34 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb35 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb36 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb37 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb38 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb39 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb40 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb41 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb42 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb43 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb44 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb45 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb46 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb47 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb48 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb49 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb50 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb51 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb52 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb53 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb54 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb55 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb56 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb57 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb58 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb59 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb60 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb61 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb62 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb63 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xqb64 ptat_collector ptat_base ptat_emitter vss npn13G2v Nx=4
+xrloop1 ptat_emitter loop1 vss rppd w=2u l=23u b=0   ; 9.0 kohm in three, VT ln 32 at 10 uA
+xrloop2 loop1 loop2 vss rppd w=2u l=23u b=0
+xrloop3 loop2 vss vss rppd w=2u l=23u b=0
 
 * RAMP CANCELLATION
-* A rising VDD charges the QB collector capacitance (about 1.2 pF) through the PMOS
-* diode, and the mirrors copy that charge current as extra PTAT current. I2 follows the
-* PTAT current to about its sixth power, so without xcramp it overshoots by 65 % during
-* a 1 us ramp. xcramp lifts the emitter node by the matching share.
-xcramp vdd ptat_emitter cap_cmim w=24u l=24u   ; 0.86 pF, about half the collector capacitance
+* A rising VDD charges the capacitance of the QB collectors and mirror drains through
+* the PMOS diode, and every copy carries that charge current as extra PTAT current.
+* xcramp lifts the loop emitter by the matching share. It must be retuned with the
+* core, because the replica offset multiplies the core's error: at 0.86 pF a 1 us
+* ramp lifted the supply current by half at ff_cold.
+xcramp vdd ptat_emitter cap_cmim w=31u l=31u   ; 1.4 pF
 
 * DISABLE AND START-UP
 * EN low lifts the PMOS gates to VDD and opens the QB and start-up paths, so no current flows.
-* The start-up feeds the QA and QB bases and never the PMOS diode. Current pulled from
-* the diode is copied into the replica at once, and I2 then peaks above 50 mA.
+* The start-up feeds the QA and QB bases and never the PMOS diode.
 xmoff pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; only holds a gate line
 xmpullup start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long, about 1 uA
 xmrelease start ncb vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 10 uA capacity overrides the pull-up
@@ -75,60 +142,98 @@ xmstart vdd start start_tail vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p p
 xmstart_enable start_tail en ptat_base vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; series switch
 
 * DARLINGTON REPLICA
-* The replica runs at a fraction of the pair's density, and the PTAT drop across
-* xroffset puts back the missing VBE. The reference's own current sets that drop, so Q1's
-* base current, drawn from replica_feed, moves b1 more through the reference than
-* through xrfeed. xrcomp carries the helper's base current and cancels both, because
-* both scale with 1 / beta.
-xmpreplica replica_feed pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u   ; 25 uA, five fingers
-xcfeed replica_feed vss cap_cmim w=18u l=18u   ; 0.5 pF, keeps the start-up short
-xmclear replica_feed start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; empties the feed while start is high
-xrcomp replica_feed helper_base vss rppd w=0.5u l=329u b=0   ; 170 kohm, tuned at tt for I2 against the feed drop
-xrhc vdd helper_collector vss rppd w=1u l=17.8u b=0   ; 4.7 kohm, Q1 collector resistor scaled by I1 / I1r
-xq1r1 helper_collector helper_base replica_base vss npn13G2 Nx=1   ; helper, 140 uA, a fifth of Q1 density
-xq1r2 helper_collector helper_base replica_base vss npn13G2 Nx=1
-xq1r3 helper_collector helper_base replica_base vss npn13G2 Nx=1
-xq1r4 helper_collector helper_base replica_base vss npn13G2 Nx=1
-xq1r5 helper_collector helper_base replica_base vss npn13G2 Nx=1
-xq1r6 helper_collector helper_base replica_base vss npn13G2 Nx=1
-xq1r7 helper_collector helper_base replica_base vss npn13G2 Nx=1
-xq1r8 helper_collector helper_base replica_base vss npn13G2 Nx=1
-xre1r replica_base vss vss rppd w=1u l=21.2u b=0   ; 5.6 kohm, R_E1 scaled by I1 / I1r
-xmcascode replica_feed replica_feed replica_collector vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; wide diode, holds the reference VCE near 0.6 V
-xq2r1 replica_collector replica_base replica_emitter vss npn13G2 Nx=1   ; reference, 25 uA, 1/32 of Q2 density
-xq2r2 replica_collector replica_base replica_emitter vss npn13G2 Nx=1
-xq2r3 replica_collector replica_base replica_emitter vss npn13G2 Nx=1
-xq2r4 replica_collector replica_base replica_emitter vss npn13G2 Nx=1
-xq2r5 replica_collector replica_base replica_emitter vss npn13G2 Nx=1
-xq2r6 replica_collector replica_base replica_emitter vss npn13G2 Nx=1
-xq2r7 replica_collector replica_base replica_emitter vss npn13G2 Nx=1
-xq2r8 replica_collector replica_base replica_emitter vss npn13G2 Nx=1
-xroffset1 replica_emitter offset_mid vss rppd w=1u l=10.3u b=0   ; two copies of xrloop, 2.5 VT ln 8 at 25 uA
-xroffset2 offset_mid vss vss rppd w=1u l=10.3u b=0
-xrfeed replica_feed b1 vss rppd w=0.5u l=20u b=0   ; 10.3 kohm feed to Lg
+* The helper and the reference copy Q1 and Q2 at lower density, so b1 = VBE1 + VBE2
+* is rebuilt as VBE_helper + VBE_reference + the drop across xroffset. Scaling for
+* the pair of 8 x Nx=2 (Q1, 1.4 mA, R_E1 560 ohm) and 8 x Nx=5 (Q2, 4 mA):
+* - helper 8 x Nx=1 at I1 / 14, set by xre1r = 14 R_E1, so Q1 is 7 times denser
+* - reference 8 x Nx=1 at 40 uA, so Q2 is 20 times denser
+* - xroffset / xrloop = ln(7 x 20) / (4 ln 32) + 0.014, the last term for about
+*   5 mV of ohmic drop in the pair; a change of Q1, Q2 or I2 by a factor F moves
+*   the offset by VT ln F, that is xroffset by 0.07 xrloop for each factor of e
+* - helper base feed = 13.45 xrfeed, the current ratio 14 less the helper's
+*   4 % lower beta at its density, and xrhc = 14 R_C1
+* The feed follower, not the reference current, supplies both base currents.
+xmpr1 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; 40 uA reference
+xmpr2 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpr3 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpr4 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpr5 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpr6 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpr7 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpr8 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* The compensation capacitor also slows the reference collector below the feed's
+* own slew at start-up, so the follower stays in control and I2 does not overshoot.
+xccomp reference_collector vss cap_cmim w=63u l=63u   ; 6 pF, dominant pole
+xmfollow vss reference_collector feed feed sg13_hv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u   ; own well, wide for the reference VCE at 85 C
+xmfeed feed pbias vdd vdd sg13_hv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u   ; 30 uA pull-up, fast enough for the start-up
+xmclear feed start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; empties the feed while start is high
+xrfeed feed b1 vss rppd w=0.5u l=20u b=0   ; 10.3 kohm feed to Lg
+xrhb1 feed helper_feed1 vss rppd w=0.5u l=20u b=0   ; 13 copies of xrfeed
+xrhb2 helper_feed1 helper_feed2 vss rppd w=0.5u l=20u b=0
+xrhb3 helper_feed2 helper_feed3 vss rppd w=0.5u l=20u b=0
+xrhb4 helper_feed3 helper_feed4 vss rppd w=0.5u l=20u b=0
+xrhb5 helper_feed4 helper_feed5 vss rppd w=0.5u l=20u b=0
+xrhb6 helper_feed5 helper_feed6 vss rppd w=0.5u l=20u b=0
+xrhb7 helper_feed6 helper_feed7 vss rppd w=0.5u l=20u b=0
+xrhb8 helper_feed7 helper_feed8 vss rppd w=0.5u l=20u b=0
+xrhb9 helper_feed8 helper_feed9 vss rppd w=0.5u l=20u b=0
+xrhb10 helper_feed9 helper_feed10 vss rppd w=0.5u l=20u b=0
+xrhb11 helper_feed10 helper_feed11 vss rppd w=0.5u l=20u b=0
+xrhb12 helper_feed11 helper_feed12 vss rppd w=0.5u l=20u b=0
+xrhb13 helper_feed12 helper_feed13 vss rppd w=0.5u l=20u b=0
+xrhb14 helper_feed13 helper_base vss rppd w=0.5u l=9u b=0   ; and 0.45 of one
+xrhc vdd helper_collector vss rppd w=1u l=25.4u b=0   ; 6.6 kohm, holds the helper VCE near Q1's
+xqh1 helper_collector helper_base reference_base vss npn13G2 Nx=1   ; helper, 100 uA
+xqh2 helper_collector helper_base reference_base vss npn13G2 Nx=1
+xqh3 helper_collector helper_base reference_base vss npn13G2 Nx=1
+xqh4 helper_collector helper_base reference_base vss npn13G2 Nx=1
+xqh5 helper_collector helper_base reference_base vss npn13G2 Nx=1
+xqh6 helper_collector helper_base reference_base vss npn13G2 Nx=1
+xqh7 helper_collector helper_base reference_base vss npn13G2 Nx=1
+xqh8 helper_collector helper_base reference_base vss npn13G2 Nx=1
+xre1r reference_base vss vss rppd w=2u l=61u b=0   ; 7.9 kohm, 14 R_E1
+* The reference base sits VT ln 7 above VBE2, and xminject takes that PTAT part back
+* off xre1r, so the helper current follows VBE2 / R_E1 as I1 does at every temperature.
+xminject reference_base pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u   ; 6.3 uA
+xqr1 reference_collector reference_base reference_emitter vss npn13G2 Nx=1   ; reference
+xqr2 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
+xqr3 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
+xqr4 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
+xqr5 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
+xqr6 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
+xqr7 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
+xqr8 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
+xroffset reference_emitter vss vss rppd w=2u l=25.58u b=0   ; 3.3 kohm, 136 mV at 40 uA
 
 * CASCODE BASE SINK
-xmpcb ncb pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 10 uA
+* The copies below have 2 um long fingers, which carry 6 % more than the 4 um ones,
+* so their widths are trimmed by as much.
+xmpcb ncb pbias vdd vdd sg13_hv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=11.44u pd=11.44u   ; 10 uA
 xmncb ncb ncb vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit finger of the sink
 xmicb icb ncb vss vss sg13_hv_nmos w=38u l=2u ng=19 as=7.52p ad=7.52p ps=47.52u pd=47.52u   ; 19 fingers, 200 uA with the drain near 2 V
 
 * BUFFER SINK REFERENCE
-xmpbuf nbuf pbias vdd vdd sg13_hv_pmos w=72u l=2u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u   ; 90 uA
-xmnbuf nbuf nbuf vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; one of the buffer's 25 devices
+xmpbuf nbuf pbias vdd vdd sg13_hv_pmos w=34u l=2u ng=17 as=6.76p ad=6.76p ps=42.76u pd=42.76u   ; 45 uA
+xmnbuf nbuf nbuf vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; one of the buffer's 50 fingers
 
 * DETECTOR SINK REFERENCE
-* TEST low opens the feed and test_off grounds ndet, so the detector sinks carry nothing.
-xmpdet detector_feed pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 20 uA
+* ndet stays grounded unless TEST and EN are both high, which also opens the
+* detector base dividers.
+xmpdet detector_feed pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   ; 20 uA
 xmtest detector_feed test ndet vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; switch
 xmndet ndet ndet vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same device as each detector sink
-xmptest test_off pbias vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; about 1 uA load
-xmntest test_off test vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; overrides the load
+xmtest_p test_off test vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NAND of TEST and EN
+xmenable_p test_off en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtest_n test_off test test_mid vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmenable_n test_mid en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdischarge ndet test_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds ndet low
 
 * WIRE LOADS
 * Estimates until the core is drawn.
-cwire_pbias pbias vdd 30f   ; estimate, gate line to eight mirrors
-cwire_feed replica_feed vss 10f   ; estimate
+cwire_pbias pbias vdd 60f   ; estimate, gate line to the mirrors
+cwire_feed feed vss 10f   ; estimate
+cwire_helper_base helper_base vss 10f   ; estimate
+cwire_reference_base reference_base vss 10f   ; estimate
 cwire_b1 b1 vss 30f   ; estimate, route to the Lg side of Cb
 cwire_icb icb vss 30f   ; estimate, route to the cascode base
 cwire_nbuf nbuf vss 60f   ; estimate, route to the buffer outside the core

@@ -2,12 +2,15 @@
 
 * BASE BIAS
 * Five equal rppd units set the base at 0.8 VDD by ratio alone, so the follower's
-* VCE is 0.2 VDD plus VBE, 1.33 V at 2.75 V and -40 C.
+* VCE is 0.2 VDD plus VBE, 1.33 V at 2.75 V and -40 C. The switch at the foot takes
+* its gate from ndet, which the bias block grounds unless TEST and EN are both high,
+* so the divider draws nothing in normal mode and in standby.
 xrtop vdd b vss rppd w=0.5u l=39u        ; 20 kohm unit
 xrbot1 b bot1 vss rppd w=0.5u l=39u
 xrbot2 bot1 bot2 vss rppd w=0.5u l=39u
 xrbot3 bot2 bot3 vss rppd w=0.5u l=39u
-xrbot4 bot3 vss vss rppd w=0.5u l=39u
+xrbot4 bot3 foot vss rppd w=0.5u l=39u
+xmfoot foot ndet vss vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; about 0.4 kohm on, 0.5 % of the lower leg
 
 * RF COUPLING
 xcin rf b cap_cmim w=18u l=18u           ; 0.49 pF, about 8 times the base capacitance
