@@ -78,3 +78,87 @@ Fix: the attenuator was raised to 1.12 kohm and the divider to detector A made
 harmonic hardly counts. In the sign-off run the estimate error is now 0.41 dB at
 worst (ff_cold). The DC level of the injection reading was lowered to
 0.1 V EMF, because the switch's on-resistance grows with its own drop.
+
+Bias of the corners and mismatch
+================================
+
+The notes below were met while the bias was made to track. Their figures come from
+scratch transients and operating points of the whole amplifier on the schematic,
+except where a note names a `signoff sim` run.
+
+Reference current taken by the base currents
+--------------------------------------------
+
+In the first bias, the 25 uA of the replica source fed the reference collector,
+the helper's base and Q1's base at once. Q1's base current alone was about 14 uA,
+so every change of beta moved the reference current, and a resistor tuned at tt
+(170 kohm from the feed to the helper's base) cancelled it at tt only. Over the
+five corners I2 ran from 2.72 to 6.37 mA.
+
+Fix: a PMOS source follower, driven by the reference collector, holds the feed
+node, and the mirror alone sets the reference current. The helper's base is fed
+from the same node through 13.45 copies of the 10.3 kohm feed resistor (the
+current ratio of 14, less the helper's lower beta at its density), so both base
+drops move together. The replica's density ratio is taken back by a PTAT drop in
+a resistor of the loop resistor's width. In `signoff sim` runs of the idle bench
+at the five corners, I2 over the reference current now stays within -7.3 and
++5.4 % of its tt value.
+
+Start-up overshoot of the feed loop
+-----------------------------------
+
+With a 2 pF compensation capacitor and a 10 to 20 uA pull-up on the feed, the
+reference collector slewed to VDD faster than the pull-up could charge the feed
+(Cb through 10 kohm). The feed then overshot, and with a 100 ns supply ramp the
+supply current peaked at 64 to 230 mA across the corners.
+
+Fix: 6 pF of compensation and a 30 uA pull-up, so the collector slews slower
+than the feed and the follower stays in control. The peak now equals the final
+current at all five corners.
+
+Slow start of the PTAT core
+---------------------------
+
+Mirror fingers 4 um wide and 4 um long put about 2300 um2 of gate on the 10 uA
+pbias node, and t95 was 1.02 us after a 100 ns ramp and 1.68 us after a 1 us ramp
+at tt.
+
+Fix: half-width fingers for the matched mirrors and 2 um long fingers for the
+other copies. t95 is now 0.66 and 1.29 us at tt.
+
+Ramp cancellation too small for the new replica
+-----------------------------------------------
+
+With the 0.86 pF ramp capacitor of the first bias, a 1 us ramp lifted the supply
+current to 11.65 mA against a final 7.87 mA at ff_cold, because the replica offset
+multiplies the PTAT core's ramp error.
+
+Fix: 1.4 pF from VDD to the loop resistor.
+
+Helper current drifting with temperature
+----------------------------------------
+
+The helper's emitter resistor (14 R_E1) saw VBE2 plus VT ln 7, because the helper
+runs at a seventh of Q1's density, so the helper's share of I1 drifted by -1.6 %
+at ss_cold and +1.9 % at ff_hot.
+
+Fix: a PTAT current of 6.3 uA into the reference base takes the VT ln 7 part off
+the resistor. The helper current then follows VBE2 / R_E1 within 0.3 %.
+
+Reference VCE at 85 C
+---------------------
+
+With a 20 um wide follower, the reference VCE fell to 0.38 V at 85 C.
+
+Fix: the follower was widened to 64 um, which holds the VCE at 0.56 V or more.
+
+Detector dividers in standby
+----------------------------
+
+Each detector's base divider hung from VDD to VSS, so the two drew about 50 uA
+with EN low.
+
+Fix: an NMOS switch at the foot of each divider takes its gate from ndet, which
+the bias block grounds unless TEST and EN are both high. The supply current with
+EN low is 0.08 to 0.52 uA at 2.75 V over the five corners (`signoff sim` of
+startup_enable), with TEST low or high.
