@@ -11,7 +11,7 @@ LOGS := build/test
 
 TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
 
-.PHONY: all deps test sim trim crossings layout-blocks kit-rules clean
+.PHONY: all deps test sim trim crossings layout kit-rules clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
 all: deps
@@ -31,7 +31,8 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy scikit-rf pytest klayout
 
 # An empty SIGNOFF_CONFIGS on the command line leaves the sign-off runs out, and anywhere else fails.
-test: deps
+# The core is drawn from source first, since signoff/lna_core.toml reads its GDS.
+test: deps layout kit-rules
 	$(PYTHON) -m pytest -rxX
 	@if [ -z "$(strip $(SIGNOFF_CONFIGS))" ]; then \
 	  if [ "$(origin SIGNOFF_CONFIGS)" = "command line" ]; then \
@@ -72,12 +73,12 @@ crossings: deps
 trim:
 	$(PYTHON) -m lna_measure.make_trim
 
-# The block cells of lna_core, each drawn alone into build/layout/BLOCK.gds
-layout-blocks:
+# lna_core and each of its block cells, drawn alone into build/layout/CELL.gds
+layout:
 	$(PYTHON) layout/lna_core.py build/layout
 
 # The project's own check of LU.b and the wide-metal spacing on the drawn core
-kit-rules:
+kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/lna_core.gds lna_core
 
 clean:

@@ -229,14 +229,8 @@ xmenable_n test_mid en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p p
 xmdischarge ndet test_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds ndet low
 
 * WIRE LOADS
-* Estimates until the core is drawn.
-cwire_pbias pbias vdd 60f   ; estimate, gate line to the mirrors
-cwire_feed feed vss 10f   ; estimate
-cwire_helper_base helper_base vss 10f   ; estimate
-cwire_reference_base reference_base vss 10f   ; estimate
+* Routes outside the core, estimated.
 cwire_b1 b1 vss 30f   ; estimate, route to the Lg side of Cb
-cwire_icb icb vss 30f   ; estimate, route to the cascode base
 cwire_nbuf nbuf vss 60f   ; estimate, route to the buffer outside the core
-cwire_ndet ndet vss 40f   ; estimate, route to both detectors
 
 .ends bias

@@ -17,9 +17,4 @@ xq3_6 col icb c2 vss npn13G2 Nx=5
 xq3_7 col icb c2 vss npn13G2 Nx=5
 xq3_8 col icb c2 vss npn13G2 Nx=5
 
-* WIRE LOADS
-* Estimates, to be replaced by extraction.
-cw_col col vss 20f
-cw_vcb icb vss 10f
-
 .ends cascode

@@ -31,11 +31,4 @@ xq2_6 c2 b2 e2 vss npn13G2 Nx=5
 xq2_7 c2 b2 e2 vss npn13G2 Nx=5
 xq2_8 c2 b2 e2 vss npn13G2 Nx=5
 
-* WIRE LOADS
-* Estimates for the drawn pair, to be replaced by extraction.
-cw_b1 b1 vss 10f
-cw_e1 e1 vss 10f
-cw_b2 b2 vss 10f
-cw_c2 c2 vss 15f
-
 .ends darlington

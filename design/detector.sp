@@ -36,10 +36,4 @@ xmsink e ndet vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xrout e vdet vss rppd w=0.5u l=4u        ; 2.2 kohm
 xcout vdet vss cap_cmim w=20u l=20u      ; 0.6 pF, 1.3 ns with the resistor
 
-* WIRE LOADS
-* Estimates, to be replaced by extraction.
-cw_b b vss 5f
-cw_e e vss 5f
-cw_vdet vdet vss 20f
-
 .ends detector

@@ -18,6 +18,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "NWell": (31, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "TEXT": (63, 0),
 }
@@ -37,6 +38,31 @@ CUTS = [
 GRID = 0.005
 MIN_AREA = 0.15  # above M2.d to M5.d
 NPN_PITCH = 7.11  # pSD height of an npn13G2, so neighbours in a column share pSD
+
+# SIZES
+# Every size that the input network's tuning may move, as in design/darlington.sp,
+# design/cascode.sp and design/bias.sp. Lengths are in um. LVS fails on any mismatch.
+PAIR = {
+    "q1": (2, 8),  # npn13G2 Nx, instances
+    "q2": (5, 8),
+    "q3": (5, 8),
+    "cx1": 10.6,  # cap_cmim side
+    "cx2": 24.2,
+    "cvc1": 45.0,
+    "cdec": 45.0,
+    "re1": (2.0, 4.1),  # rppd w, l
+    "rc1": (2.0, 3.45),
+    "rcb": (1.0, 10.35),
+    "rb2": (10.0, 0.5),  # rsil w, l
+    "rdec": (4.0, 2.0),
+}
+REPLICA = {
+    "rhc": (1.0, 25.4),
+    "roffset": (2.0, 25.58),
+    "re1r": (2.0, 61.0),
+    "rfeed": (0.5, 20.0),  # xrfeed and xrhb1 to xrhb13
+    "rhb_last": 9.0,  # xrhb14
+}
 
 
 def snap(value):
@@ -61,6 +87,7 @@ class Cell:
         self.labelled = labelled
         self.labels = []
         self.placed = []
+        self.wires = {}
 
     def layer(self, name, purpose=None):
         number, datatype = LAYERS[name]
@@ -73,18 +100,59 @@ class Cell:
         return shape
 
     # DEVICES
-    def place(self, device, x, y):
-        trans = db.DCplxTrans(1.0, 0.0, False, x, y)
+    def place(self, device, x, y, mirror=False, tie=False):
+        """Mirror turns the device upside down about its own origin. A tie may overlap
+        the joining metal of the devices that it serves."""
+        trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
 
         # MIMs may lie over devices, but never over each other, nor devices over devices
         level = "top" in device.terminals
         outline = device.bbox.transformed(trans).enlarged(-0.001, -0.001)
-        for other_level, other in self.placed:
-            if other_level == level and outline.overlaps(other):
-                raise DrawError(f"{self.name}: {device.cell.name} at {outline} overlaps {other}")
-        self.placed.append((level, outline))
+        if not tie:
+            for other_level, other in self.placed:
+                if other_level == level and outline.overlaps(other):
+                    raise DrawError(f"{self.name}: {device.cell.name} at {outline} overlaps {other}")
+            self.placed.append((level, outline))
         self.cell.insert(db.DCellInstArray(device.cell.cell_index(), trans))
         return {name: (layer, shape.transformed(trans)) for name, (layer, shape) in device.terminals.items()}
+
+    # NETS
+    def claim(self, net, layer, shape):
+        """Metal of one net that no other net's wire may come near."""
+        space = 0.25 if layer == "Metal1" else 0.3
+        grown = shape.enlarged(space - 0.001, space - 0.001)
+        for other_net, other in self.wires.get(layer, []):
+            if other_net != net and grown.overlaps(other):
+                raise DrawError(f"{self.name}: {net} on {layer} at {shape} is too near {other_net} at {other}")
+        self.wires.setdefault(layer, []).append((net, shape))
+        return shape
+
+    def wire(self, net, layer, shape):
+        self.claim(net, layer, shape)
+        return self.rect(layer, shape)
+
+    def via(self, net, shape, lower, upper):
+        """A stack whose pads belong to one net."""
+        for layer, pad in self.stack(shape, lower, upper):
+            self.claim(net, layer, pad)
+
+    def drop(self, net, terminal, x, y, width=0.5):
+        """From a terminal up to Metal3 at x, then along Metal3 to height y, where it
+        lands on Metal4. A terminal already on Metal3 is only extended."""
+        layer, shape = terminal
+        half = width / 2
+        if layer != "Metal3":
+            self.via(net, box(x - half, shape.bottom, x + half, shape.top), layer, "Metal3")
+        self.wire(net, "Metal3", box(x - half, min(shape.bottom, y - half), x + half, max(shape.top, y + half)))
+        self.via(net, box(x - half, y - half, x + half, y + half), "Metal3", "Metal4")
+
+    def track(self, net, y, drops, width=0.5, line=0.5, reach=()):
+        """Terminals, each with its x, joined by one Metal4 track of width line at
+        height y, which runs on to every x in reach."""
+        for terminal, x in drops:
+            self.drop(net, terminal, x, y, width)
+        xs = [x for _, x in drops] + list(reach)
+        return self.wire(net, "Metal4", box(min(xs) - width / 2, y - line / 2, max(xs) + width / 2, y + line / 2))
 
     # VIAS
     def stack(self, shape, lower, upper):
@@ -98,8 +166,10 @@ class Cell:
             grow = (MIN_AREA / min(pad.width(), pad.height()) - max(pad.width(), pad.height())) / 2
             grow = snap(grow + GRID)
             pad = pad.enlarged(grow, 0) if pad.width() >= pad.height() else pad.enlarged(0, grow)
+        pads = []
         for level in range(min(low, high), max(low, high) + 1):
-            self.rect(METALS[level], pad if level > 0 else shape)
+            pads.append((METALS[level], self.rect(METALS[level], pad if level > 0 else shape)))
+        return pads
 
     def cuts(self, shape, layer, size, space, enclosure):
         # A thin bar takes one row with the least side enclosure (V1.c, Vn.c), as
@@ -139,6 +209,78 @@ class Cell:
             return
         self.cell.shapes(self.layer(metal, PIN_PURPOSE)).insert(shape)
         self.cell.shapes(self.layer(metal, PIN_PURPOSE)).insert(db.DText(net, shape.center().x, shape.center().y))
+
+
+class Mos:
+    """An nmosHV or pmosHV with its fingers joined: the gates on a contacted poly bar
+    below the device with a Metal1 bus (G), the even strips up to a Metal1 bar reach
+    above the active (A), the odd strips onto a Metal2 bar across the middle (B). The
+    three are at least span wide, so drops can land side by side."""
+
+    def __init__(self, layout, pcell, w, l, ng, reach=0.9, span=0.0):
+        device = Device(layout, pcell, w=w, l=l, ng=ng)
+        part = Cell(layout, f"{pcell}_{w}_{l}_{ng}_{reach:.2f}_{span:.2f}".replace(".", "p"), labelled=False)
+        self.cell = part.cell
+        self.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DCplxTrans()))
+
+        def shapes(name):
+            found = db.Region(device.cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+            return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in found.each()),
+                          key=lambda shape: shape.left)
+
+        strips, gates = shapes("Metal1"), shapes("GatPoly")
+        height = strips[0].height()
+        centre = (strips[0].left + strips[-1].right) / 2
+        half = max(strips[-1].right - strips[0].left, span) / 2
+        left, right = centre - half, centre + half
+
+        # GATE HEAD
+        bottom = gates[0].bottom
+        bar = box(gates[0].left, bottom - 0.5, gates[-1].right, bottom)
+        part.rect("GatPoly", bar)
+        for gate in gates:
+            part.cuts(box(gate.left, bar.bottom, gate.right, bar.top), LAYERS["Cont"], 0.16, 0.18, 0.07)
+        middle = bar.center().y
+        gate_bus = part.rect("Metal1", box(left, middle - 0.15, right, middle + 0.15))
+        oxide = db.Region(device.cell.begin_shapes_rec(layout.layer(*LAYERS["ThickGateOx"]))).bbox()
+        oxide = oxide.to_dtype(layout.dbu)
+        part.rect("ThickGateOx", box(oxide.left, bar.bottom - 0.34, oxide.right, oxide.top))
+
+        # EVEN STRIPS UP
+        even, odd = strips[0::2], strips[1::2]
+        top = height + reach
+        for strip in even:
+            part.rect("Metal1", box(strip.left, strip.top, strip.right, top))
+        a_bar = part.rect("Metal1", box(left, top, right, top + 0.4))
+
+        # ODD STRIPS ACROSS
+        across = min(height - 0.2, 1.0)
+        low, high = height / 2 - across / 2, height / 2 + across / 2
+        for strip in odd:
+            middle = strip.center().x
+            pad = box(middle - 0.145, low, middle + 0.145, high)
+            part.rect("Metal1", pad)
+            part.cuts(pad, CUTS[0][0], 0.19, 0.29, 0.05)
+        b_bar = part.rect("Metal2", box(min(left, strips[0].left - 0.1), low, max(right, strips[-1].right + 0.1),
+                                        high))
+
+        # Wells and implants of neighbours may overlap, so only these layers count.
+        self.bbox = db.DBox()
+        for name in ("Activ", "GatPoly"):
+            found = db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+            self.bbox += found.bbox().to_dtype(layout.dbu)
+        self.terminals = {"G": ("Metal1", gate_bus), "A": ("Metal1", a_bar), "B": ("Metal2", b_bar)}
+        self.strips, self.gates, self.height = strips, gates, height
+
+
+MOS_CELLS = {}
+
+
+def mos(layout, pcell, w, l, ng, reach=0.9, span=0.0):
+    key = (id(layout), pcell, w, l, ng, round(reach, 3), round(span, 3))
+    if key not in MOS_CELLS:
+        MOS_CELLS[key] = Mos(layout, pcell, w, l, ng, reach, span)
+    return MOS_CELLS[key]
 
 
 class Device:
@@ -260,120 +402,252 @@ def mim_box(terminals):
     return terminals["bottom"][1].enlarged(-0.6, -0.6)
 
 
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+DROP_PITCH = 0.85  # Metal3 drops of 0.5 um side by side
+
+
+def mos_row(cell, items, x, line, tie, mirror=False, align="gate", draw_tie=True, gap=1.0):
+    """Devices side by side from x in one orientation, each item (name, pcell, w, l, ng,
+    tied, drops), with a tie strip (ntap1 or ptap1) along the row. Unmirrored, the
+    gates face down and the tie lies above. Actives line up on their gate side or on
+    their tie side. A tied device has its even strips on the tie. Each device gets
+    room for its Metal3 drops, whose places come back under "drops"."""
+    heights = [microns(w) / ng for _, _, w, _, ng, _, _ in items]
+    top = max(heights)
+    tie_low = top + 1.2
+    sign = -1 if mirror else 1
+    devices, cursor = {}, x
+    for (name, pcell, w, l, ng, tied, drops), height in zip(items, heights):
+        base = 0.0 if align == "gate" else top - height
+        reach = tie_low + 0.2 - base - height if tied else 0.5
+        device = mos(cell.layout, pcell, w, l, ng, reach, DROP_PITCH * drops)
+        width = device.strips[-1].right + 0.07
+        slot = max(width, DROP_PITCH * drops)
+        terminals = cell.place(device, snap(cursor + (slot - width) / 2), line + sign * base, mirror=mirror)
+        terminals["drops"] = [snap(cursor + (slot - DROP_PITCH * drops) / 2 + DROP_PITCH * (k + 0.5))
+                              for k in range(drops)]
+        devices[name] = terminals
+        cursor = snap(cursor + slot + gap)
+    end = snap(cursor - gap)
+
+    # TIE, OXIDE AND WELL
+    tie_bottom = line + tie_low if not mirror else line - tie_low - 1.0
+    strip = None
+    if draw_tie:
+        tap = Device(cell.layout, tie, w=f"{end - x:.3f}u", l="1u")
+        strip = cell.place(tap, x, tie_bottom, tie=True)["1"][1]
+    cell.rect("ThickGateOx", box(x - 0.62, line - sign * 1.05, end + 0.62, line + sign * (top + 0.52)))
+    if items[0][1] == "pmosHV":
+        far = tie_bottom + 1.62 if not mirror else tie_bottom - 0.62
+        cell.rect("NWell", box(x - 0.62, line - sign * 1.05, end + 0.62, far))
+    return devices, strip, end, (tie_bottom, tie_bottom + 1.0)
+
+
+def span(cell, net, layer, shapes):
+    """One wire over the bounding box of shapes that share a height."""
+    whole = shapes[0]
+    for shape in shapes[1:]:
+        whole = whole + shape
+    return cell.wire(net, layer, whole)
+
+
+def strap(cell, net, x, terminals, width=0.5):
+    """Metal3 at x down through terminals of one net, landing on each."""
+    half = width / 2
+    for layer, shape in terminals:
+        if layer != "Metal3":
+            cell.via(net, box(x - half, shape.bottom, x + half, shape.top), layer, "Metal3")
+    low = min(shape.bottom for _, shape in terminals)
+    high = max(shape.top for _, shape in terminals)
+    return cell.wire(net, "Metal3", box(x - half, low, x + half, high))
+
+
+def rppd_bar(cell, w, l, x, y):
+    return cell.place(Device(cell.layout, "rppd", w=f"{w}u", l=f"{l}u", b=0), x, y)
+
+
 # BLOCKS
+def column_straps(device):
+    """Emitter and collector strap spans over a column of this npn13G2, from its origin."""
+    right = device.terminals["C"][1].right - 0.025
+    usable = right + 0.9
+    gap = 2.4 if usable >= 8.0 else 1.15
+    emitter = snap((usable - gap) * 0.53)
+    if emitter < 0.6 or usable - gap - emitter < 0.6:
+        raise DrawError(f"npn13G2 of {device.bbox.width():.2f} um is too narrow for two straps")
+    return (-0.9, -0.9 + emitter), (-0.9 + emitter + gap, right)
+
+
+def pair_plan(layout):
+    """Devices, column places and heights shared by the pair and the cascode."""
+    plan = {name: Device(layout, "npn13G2", Nx=PAIR[name][0]) for name in ("q1", "q2", "q3")}
+    plan["q1_x"] = 0.0
+    plan["q2_x"] = snap(plan["q1"].bbox.right + 7.6)
+    plan["q3_x"] = snap(plan["q2_x"] + plan["q2"].bbox.right + 7.6)
+    units = max(PAIR[name][1] for name in ("q1", "q2", "q3"))
+    plan["bottom"] = plan["q1"].bbox.bottom
+    plan["top"] = (units - 1) * NPN_PITCH + plan["q1"].bbox.top
+    plan["port"] = snap(plan["bottom"] - 5.67)
+    longest = max(PAIR[name][1] for name in ("re1", "rc1", "rcb", "rdec"))
+    plan["rail"] = snap(plan["top"] + 1.5 + longest + 1.5)
+    plan["cvc1"] = plan["rail"] + 6.0  # MIM bottoms
+    plan["cdec"] = plan["cvc1"] + PAIR["cvc1"] + 5.6
+    return plan
+
+
+BASE_STRAP = (-5.8, -3.8)
+
+
 def darlington(layout, labelled=True):
     cell = Cell(layout, "darlington", labelled)
-    q1 = Device(layout, "npn13G2", Nx=2)
-    q2 = Device(layout, "npn13G2", Nx=5)
-    q2_x = 12.8
+    plan = pair_plan(layout)
+    q1, q2, q2_x, q3_x = plan["q1"], plan["q2"], plan["q2_x"], plan["q3_x"]
+    port, rail = plan["port"], plan["rail"]
 
     # Q1 AND Q2 COLUMNS
-    # Metal3 straps for the emitter (e1, e2) and collector (vc1, c2) run over each
-    # column, the bases (b1, b2) leave on Metal2 to the left.
-    _, bottom, top = npn_column(cell, q1, 8, 0.0, 0.0, (-0.9, 0.6), (1.75, 2.75), (-5.5, -3.5))
-    npn_column(cell, q2, 8, q2_x, 0.0, (-0.9, 2.7), (5.1, 8.3), (-5.8, -3.8))
-    q1_tie = substrate_tie(cell, 5.35, bottom, top, bridge=5.2)
-    q2_tie = substrate_tie(cell, q2_x + 10.9, bottom, top, bridge=q2_x + 10.75)
+    # Emitters and collectors on Metal3 straps over each column, bases on Metal2 to
+    # the left. The RF straps run down to the port edge.
+    e1_span, vc1_span = column_straps(q1)
+    e2_span, c2_span = column_straps(q2)
+    _, bottom, top1 = npn_column(cell, q1, PAIR["q1"][1], 0.0, 0.0, e1_span, vc1_span, BASE_STRAP)
+    _, _, top2 = npn_column(cell, q2, PAIR["q2"][1], q2_x, 0.0, e2_span, c2_span, BASE_STRAP)
+    ties = [substrate_tie(cell, q1.bbox.right + 0.15, bottom, top1, bridge=q1.bbox.right),
+            substrate_tie(cell, q2_x + q2.bbox.right + 0.15, bottom, top2, bridge=q2_x + q2.bbox.right)]
 
-    b1 = cell.rect("Metal2", box(-5.5, -8.0, -3.5, top - 3.0))
-    e1 = cell.rect("Metal3", box(-0.9, -7.77, 0.6, top))
-    vc1 = cell.rect("Metal3", box(1.75, -8.42, 2.75, top))
-    b2 = cell.rect("Metal2", box(q2_x - 5.8, -6.47, q2_x - 3.8, top - 3.0))
-    e2 = cell.rect("Metal3", box(q2_x - 0.9, -9.5, q2_x + 2.7, top))
-    c2 = cell.rect("Metal3", box(q2_x + 5.1, bottom, q2_x + 8.3, top + 3.0))
+    b1 = cell.rect("Metal2", box(BASE_STRAP[0], port, BASE_STRAP[1], top1 - 3.0))
+    e1 = cell.rect("Metal3", box(e1_span[0], port, e1_span[1], top1))
+    e1_port = cell.rect("Metal3", box(e1_span[0], port, vc1_span[1], bottom - 0.6))
+    e2 = cell.rect("Metal3", box(q2_x + e2_span[0], port, q2_x + e2_span[1], top2))
+    c2 = cell.rect("Metal3", box(q2_x + c2_span[0], bottom - 3.5, q2_x + c2_span[1], top2))
+
+    # Q2's collectors meet the cascode emitters below the columns, clear of the ports
+    e3_span, _ = column_straps(plan["q3"])
+    c2_join = cell.rect("Metal3", box(c2.left, bottom - 3.5, q3_x + e3_span[1], bottom - 0.3))
+
+    # SERIES BASE RESISTOR AT THE PORT EDGE
+    rb2 = cell.place(Device(layout, "rsil", w=f"{PAIR['rb2'][0]}u", l=f"{PAIR['rb2'][1]}u"),
+                     q2_x + BASE_STRAP[0], bottom - 2.6)
+    inner, outer = rb2["2"][1], rb2["1"][1]
+    cell.stack(box(q2_x + BASE_STRAP[0], inner.bottom, q2_x + BASE_STRAP[1], inner.top), "Metal1", "Metal2")
+    b2 = cell.rect("Metal2", box(q2_x + BASE_STRAP[0], inner.bottom, q2_x + BASE_STRAP[1], top2 - 3.0))
+    stub_right = q2_x + e2_span[0] - 0.6
+    cell.stack(box(outer.left, outer.bottom, stub_right, outer.top), "Metal1", "Metal2")
+    b2x = cell.rect("Metal2", box(outer.left, port, stub_right, outer.top))
 
     # BASE-EMITTER CAPACITORS OVER THE COLUMNS
-    cx1 = cell.place(Device(layout, "cmim", w="10.6u", l="10.6u"), -5.8, 8.0)
-    cell.stack(box(-0.9, 9.0, 0.6, 17.6), "Metal3", "Metal5")
-    top_plate_tab(cell, cx1["top"][1], mim_box(cx1), "bottom", -4.5, "Metal2")
-    cx2 = cell.place(Device(layout, "cmim", w="24.2u", l="24.2u"), 6.6, 8.0)
-    cell.stack(box(q2_x - 0.8, 9.0, q2_x + 2.6, 31.2), "Metal3", "Metal5")
-    top_plate_tab(cell, cx2["top"][1], mim_box(cx2), "bottom", 8.3, "Metal2")
+    # The bottom plates drop onto the emitter straps, the top plates leave on a
+    # TopMetal1 tab onto the base straps. A large cx1 moves up beside cx2.
+    cx2 = cell.place(Device(layout, "cmim", w=f"{PAIR['cx2']}u", l=f"{PAIR['cx2']}u"), q2_x - 6.2, 8.0)
+    plate = mim_box(cx2)
+    cell.stack(box(q2_x + e2_span[0] + 0.1, plate.bottom + 0.4, q2_x + e2_span[1] - 0.1, plate.top - 1.6),
+               "Metal3", "Metal5")
+    top_plate_tab(cell, cx2["top"][1], plate, "bottom", q2_x - 4.8, "Metal2")
+    cx1_y = 8.0 if -5.8 + PAIR["cx1"] + 1.2 <= cx2["bottom"][1].left - 0.6 else cx2["bottom"][1].top + 5.0
+    cx1 = cell.place(Device(layout, "cmim", w=f"{PAIR['cx1']}u", l=f"{PAIR['cx1']}u"), -5.8, cx1_y)
+    plate = mim_box(cx1)
+    cell.stack(box(e1_span[0], plate.bottom + 0.4, e1_span[1], plate.top - 1.6), "Metal3", "Metal5")
+    top_plate_tab(cell, cx1["top"][1], plate, "bottom", -4.8, "Metal2")
 
-    # VC1 DECOUPLING
-    cvc1 = cell.place(Device(layout, "cmim", w="45u", l="45u"), -52.6, -10.0)
-    pad = top_plate_tab(cell, cvc1["top"][1], mim_box(cvc1), "right", 30.7, "Metal4")
-    cell.rect("Metal4", box(pad.left, 30.1, 2.75, 31.3))
-    cell.stack(box(1.75, 30.1, 2.75, 31.3), "Metal3", "Metal4")
-    vss_drop = bottom_plate_tab(cell, cvc1["bottom"][1], "bottom", -30.0, "Metal1")
+    # EMITTER AND COLLECTOR RESISTORS ABOVE Q1
+    re1 = rppd_bar(cell, PAIR["re1"][0], PAIR["re1"][1], e1_span[0] - 0.6, top1 + 1.0)
+    rc1 = rppd_bar(cell, PAIR["rc1"][0], PAIR["rc1"][1], vc1_span[0], top1 + 1.0)
+    pin = re1["1"][1]
+    cell.rect("Metal3", box(e1_span[0], top1, e1_span[1], pin.top))
+    cell.stack(box(max(pin.left, e1_span[0]), pin.bottom, min(pin.right, e1_span[1]), pin.top), "Metal1", "Metal3")
+    pin = rc1["1"][1]
+    cell.stack(box(max(pin.left, vc1_span[0]), pin.bottom, min(pin.right, vc1_span[1]), pin.top), "Metal1", "Metal3")
 
-    # RESISTORS
-    re1 = cell.place(Device(layout, "rppd", w="2u", l="4.1u", b=0), -1.0, -12.0)
-    cell.stack(box(-0.9, re1["2"][1].bottom, 0.6, re1["2"][1].top), "Metal1", "Metal3")
-    rc1 = cell.place(Device(layout, "rppd", w="2u", l="3.45u", b=0), 2.5, -12.0)
-    cell.rect("Metal3", box(1.75, rc1["2"][1].bottom, rc1["2"][1].right, rc1["2"][1].top))
-    cell.stack(rc1["2"][1], "Metal1", "Metal3")
-    rb2 = cell.place(Device(layout, "rsil", w="10u", l="0.5u"), q2_x - 5.8, -7.0)
-    cell.stack(box(q2_x - 5.8, rb2["2"][1].bottom, q2_x - 3.8, rb2["2"][1].top), "Metal1", "Metal2")
+    # SUPPLY RAILS ABOVE THE COLUMNS
+    # VDD on Metal2 under VSS on Metal1, both running on into the cascode.
+    vdd = cell.rect("Metal2", box(BASE_STRAP[0], rail, q3_x + BASE_STRAP[0], rail + 1.5))
+    vss = cell.rect("Metal1", box(BASE_STRAP[0], rail + 2.0, q3_x + BASE_STRAP[0], rail + 3.5))
+    pin = re1["2"][1]
+    cell.rect("Metal1", box(pin.left, pin.bottom, pin.right, vss.top))
+    pin = rc1["2"][1]
+    cell.stack(pin, "Metal1", "Metal2")
+    cell.rect("Metal2", box(pin.left, pin.bottom, pin.right, vdd.top))
+    for tie in ties:
+        cell.rect("Metal1", box(tie.left, tie.top, tie.right, vss.top))
 
-    # SUPPLY RAILS
-    vss = cell.rect("Metal1", box(vss_drop.left, -15.0, q2_tie.right, -14.0))
-    vdd = cell.rect("Metal2", box(-2.0, -18.0, 6.0, -16.5))
-    cell.rect("Metal1", box(re1["1"][1].left, -14.0, re1["1"][1].right, re1["1"][1].top))
-    cell.stack(rc1["1"][1], "Metal1", "Metal2")
-    cell.rect("Metal2", box(rc1["1"][1].left, -16.5, rc1["1"][1].right, rc1["1"][1].top))
-    cell.rect("Metal1", box(vss_drop.left, -14.0, vss_drop.right, vss_drop.bottom))
-    for tie in (q1_tie, q2_tie):
-        cell.rect("Metal1", box(tie.left, -14.0, tie.right, tie.bottom))
+    # VC1 DECOUPLING ABOVE THE RAILS
+    cvc1 = cell.place(Device(layout, "cmim", w=f"{PAIR['cvc1']}u", l=f"{PAIR['cvc1']}u"), BASE_STRAP[0], plan["cvc1"])
+    middle = (vc1_span[0] + vc1_span[1]) / 2
+    pad = top_plate_tab(cell, cvc1["top"][1], mim_box(cvc1), "bottom", middle, "Metal3")
+    vc1 = cell.rect("Metal3", box(vc1_span[0], bottom, vc1_span[1], pad.top))
+    bottom_plate_tab(cell, cvc1["bottom"][1], "bottom", q2_x + 1.0, "Metal1")
 
     # LABELS
     cell.label("b1", "Metal2", box(b1.left, b1.bottom, b1.right, b1.bottom + 1.0))
-    cell.label("e1", "Metal3", box(e1.left, e1.bottom, e1.right, e1.bottom + 0.3))
-    cell.label("b2x", "Metal1", rb2["1"][1])
+    cell.label("e1", "Metal3", box(e1_port.left, e1_port.bottom, e1_port.right, e1_port.bottom + 1.0))
+    cell.label("b2x", "Metal2", box(b2x.left, b2x.bottom, b2x.right, b2x.bottom + 1.0))
     cell.label("e2", "Metal3", box(e2.left, e2.bottom, e2.right, e2.bottom + 1.0))
-    cell.label("c2", "Metal3", box(c2.left, c2.top - 1.0, c2.right, c2.top))
+    cell.label("c2", "Metal3", c2_join)
     cell.label("vdd", "Metal2", vdd)
     cell.label("vss", "Metal1", vss)
-    cell.label("vc1", "Metal3", box(vc1.left, top - 1.0, vc1.right, top))
+    cell.label("vc1", "Metal3", box(vc1.left, top1 - 1.0, vc1.right, top1))
     cell.label("b2", "Metal2", box(b2.left, b2.top - 1.0, b2.right, b2.top))
     return cell
 
 
-
 def cascode(layout, labelled=True):
     cell = Cell(layout, "cascode", labelled)
-    q3 = Device(layout, "npn13G2", Nx=5)
+    plan = pair_plan(layout)
+    q3, shift = plan["q3"], plan["q3_x"]
+    port, rail = plan["port"], plan["rail"]
 
     # Q3 COLUMN
-    # Same straps as Q2, so the emitter strap (c2) meets Q2's collector strap when the
-    # cell sits on the pair, 6 um to the right of Q2. Nothing else lies below.
-    _, bottom, top = npn_column(cell, q3, 8, 0.0, 0.0, (-0.9, 2.7), (5.1, 8.3), (-5.8, -3.8))
-    tie = substrate_tie(cell, 10.9, bottom, top, bridge=10.75)
-    icb = cell.rect("Metal2", box(-5.8, bottom, -3.8, top - 3.0))
-    c2 = cell.rect("Metal3", box(-0.9, -8.0, 2.7, top))
-    col = cell.rect("Metal3", box(5.1, bottom, 8.3, top + 3.0))
+    # Placed beside Q2, whose collector strap meets this emitter strap (c2) below the
+    # columns. The collector strap runs down to the port edge beside e2.
+    c2_span, col_span = column_straps(q3)
+    _, bottom, top = npn_column(cell, q3, PAIR["q3"][1], 0.0, 0.0, c2_span, col_span, BASE_STRAP)
+    tie = substrate_tie(cell, q3.bbox.right + 0.15, bottom, top, bridge=q3.bbox.right)
+    c2 = cell.rect("Metal3", box(c2_span[0], bottom - 3.5, c2_span[1], top))
+    col = cell.rect("Metal3", box(col_span[0], port, col_span[1], top))
 
-    # BASE FEED
-    rcb = cell.place(Device(layout, "rppd", w="1u", l="10.35u", b=0), -8.3, 20.0)
-    feed = rcb["2"][1]
-    cell.rect("Metal1", box(feed.left, feed.bottom, icb.right, feed.top))
-    cell.stack(box(icb.left, feed.bottom, icb.right, feed.top), "Metal1", "Metal2")
-
-    # DAMPED DECOUPLING
-    rdec = cell.place(Device(layout, "rsil", w="4u", l="2u"), -14.0, 40.0)
-    damp = rdec["2"][1]
-    cell.rect("Metal1", box(damp.left, damp.bottom, icb.right, damp.top))
-    cell.stack(box(icb.left, damp.bottom, icb.right, damp.top), "Metal1", "Metal2")
-    cdec = cell.place(Device(layout, "cmim", w="45u", l="45u"), -62.0, 0.0)
-    pad = top_plate_tab(cell, cdec["top"][1], mim_box(cdec), "right", rdec["1"][1].center().y, "Metal1")
-    vcb_dec = cell.rect("Metal1", box(pad.left, rdec["1"][1].bottom, rdec["1"][1].right, rdec["1"][1].top))
-    vss_drop = bottom_plate_tab(cell, cdec["bottom"][1], "bottom", -40.0, "Metal1")
+    # BASE FEED AND DAMPED DECOUPLING ABOVE THE COLUMN
+    rcb = rppd_bar(cell, PAIR["rcb"][0], PAIR["rcb"][1], -3.3, top + 1.0)
+    rdec = cell.place(Device(layout, "rsil", w=f"{PAIR['rdec'][0]}u", l=f"{PAIR['rdec'][1]}u"),
+                      -3.3 + PAIR["rcb"][0] + 0.7, top + 1.1)
+    feed, damp = rcb["1"][1], rdec["1"][1]
+    cell.rect("Metal1", box(BASE_STRAP[0], feed.bottom, damp.right, damp.top))
+    cell.stack(box(BASE_STRAP[0], feed.bottom, BASE_STRAP[1], damp.top), "Metal1", "Metal2")
+    icb = cell.rect("Metal2", box(BASE_STRAP[0], bottom, BASE_STRAP[1], damp.top))
 
     # SUPPLY RAILS
-    vss = cell.rect("Metal1", box(vss_drop.left, -5.0, tie.right, -4.0))
-    vdd = cell.rect("Metal2", box(-10.0, -7.5, -6.0, -6.0))
-    cell.rect("Metal1", box(vss_drop.left, -4.0, vss_drop.right, vss_drop.bottom))
-    cell.rect("Metal1", box(tie.left, -4.0, tie.right, tie.bottom))
-    cell.stack(rcb["1"][1], "Metal1", "Metal2")
-    cell.rect("Metal2", box(rcb["1"][1].left, -6.0, rcb["1"][1].right, rcb["1"][1].top))
+    vdd = cell.rect("Metal2", box(BASE_STRAP[0], rail, tie.right, rail + 1.5))
+    vss = cell.rect("Metal1", box(BASE_STRAP[0], rail + 2.0, tie.right, rail + 3.5))
+    cell.rect("Metal1", box(tie.left, tie.top, tie.right, vss.top))
+    pin = rcb["2"][1]
+    cell.stack(pin, "Metal1", "Metal2")
+    cell.rect("Metal2", box(pin.left, pin.bottom, pin.right, vdd.top))
+
+    # DECOUPLING ABOVE VC1'S
+    # Its top plate comes down to the damping resistor under the VC1 capacitor, and
+    # its bottom plate shares that capacitor's VSS plate.
+    cdec = cell.place(Device(layout, "cmim", w=f"{PAIR['cdec']}u", l=f"{PAIR['cdec']}u"),
+                      tie.right - PAIR["cdec"] - 0.6, plan["cdec"])
+    end = rdec["2"][1]
+    middle = end.center().x
+    pad = top_plate_tab(cell, cdec["top"][1], mim_box(cdec), "bottom", middle, "Metal3")
+    cell.stack(box(middle - 0.5, end.bottom, middle + 0.5, end.top), "Metal1", "Metal3")
+    vcb_dec = cell.rect("Metal3", box(middle - 0.5, end.bottom, middle + 0.5, pad.top))
+    below = plan["cvc1"] + PAIR["cvc1"] + 0.6 - 0.5  # into the VC1 capacitor's plate
+    left = max(pad.right + 1.0, cdec["bottom"][1].left)
+    right = min(left + 5.0, BASE_STRAP[0] - shift + PAIR["cvc1"] + 0.6)
+    if right - left < 2.0:
+        raise DrawError("cascode: the two decoupling plates do not overlap enough to be joined")
+    cell.rect("Metal5", box(left, below, right, cdec["bottom"][1].bottom))
 
     # LABELS
-    cell.label("col", "Metal3", box(col.left, col.top - 1.0, col.right, col.top))
+    cell.label("col", "Metal3", box(col.left, col.bottom, col.right, col.bottom + 1.0))
     cell.label("c2", "Metal3", box(c2.left, c2.bottom, c2.right, c2.bottom + 1.0))
     cell.label("icb", "Metal2", box(icb.left, icb.top - 1.0, icb.right, icb.top))
     cell.label("vdd", "Metal2", vdd)
     cell.label("vss", "Metal1", vss)
-    cell.label("vcb_dec", "Metal1", vcb_dec)
+    cell.label("vcb_dec", "Metal3", box(vcb_dec.left, vcb_dec.top - 1.0, vcb_dec.right, vcb_dec.top))
     return cell
 
 
@@ -456,6 +730,20 @@ def detector(layout, labelled=True):
     cell.stack(box(drain.right + 0.05, drain.bottom + 0.1, drain.right + 0.95, drain.top - 0.1), "Metal1", "Metal3")
     cell.rect("Metal1", box(source.left - 0.3, -13.0, source.right, source.top))
 
+    # FOOT SWITCH
+    # Upside down under the divider, so its source bar lands on the VSS rail.
+    foot = cell.place(mos(layout, "nmosHV", "20u", "0.5u", 2, reach=0.7), -12.0, -2.0, mirror=True)
+    low_end = bars[4]["1"][1]
+    link = foot["B"][1]
+    cell.rect("Metal1", box(low_end.left, link.bottom, low_end.right, low_end.top))
+    cell.stack(box(low_end.left, link.bottom, low_end.right, link.top), "Metal1", "Metal2")
+    cell.rect("Metal2", box(low_end.left, link.bottom, link.right, link.top))
+    gate = foot["G"][1]
+    cell.stack(box(-10.75, gate.bottom, -10.25, gate.top), "Metal1", "Metal3")
+    cell.rect("Metal3", box(-10.75, ndet.bottom, -10.25, gate.top))
+    cell.rect("Metal3", box(-10.75, ndet.bottom, ndet.right, ndet.top))
+    cell.stack(ndet, "Metal1", "Metal3")
+
     # SUPPLY RAILS
     vss = cell.rect("Metal1", box(-16.5, -14.0, vss_drop.right, -13.0))
     vdd = cell.rect("Metal2", box(-8.0, 69.0, 1.5, 70.5))
@@ -463,8 +751,6 @@ def detector(layout, labelled=True):
     top_end = bars[0]["2"][1]
     cell.rect("Metal1", box(top_end.left, top_end.bottom, top_end.right, 70.5))
     cell.stack(box(top_end.left, 69.0, top_end.right, 70.5), "Metal1", "Metal2")
-    low_end = bars[4]["1"][1]
-    cell.rect("Metal1", box(low_end.left, -13.0, low_end.right, low_end.top))
     cell.rect("Metal1", box(tie.left, -13.0, tie.right, tie.bottom))
     cell.rect("Metal1", box(vss_drop.left, -13.0, vss_drop.right, vss_drop.bottom))
 
@@ -501,7 +787,432 @@ def detector_pair(layout, labelled=True):
     return cell
 
 
-BLOCKS = {"darlington": darlington, "cascode": cascode, "detector": detector, "detector_pair": detector_pair}
+def ptat_array(cell, x, y):
+    """QA and QB as rows of equal units, QA in the third and eighth of ten rows so both
+    groups share one centroid. Returns the four straps and the top."""
+    qa = Device(cell.layout, "npn13G2V", Nx=1, le="2.5u")
+    qb = Device(cell.layout, "npn13G2V", Nx=4, le="2.5u")
+    pitch_a, pitch_b = qa.bbox.width(), qb.bbox.width()
+    width = max(16 * pitch_a, 8 * pitch_b)
+    height = qa.bbox.height()
+    rows = ["b", "b", "a", "b", "b", "b", "b", "a", "b", "b"]
+
+    # Straps: ptat_base and ptat_collector on the left, ptat_emitter and vss on the right
+    left_outer, left_inner = x - 4.0, x - 2.0
+    right_inner, right_outer = x + width + 2.0, x + width + 4.0
+    ends = {"ptat_base": left_outer, "ptat_collector": left_inner,
+            "ptat_emitter": right_inner, "vss": right_outer}
+
+    row_y, ties = y, []
+    landings = {net: [] for net in ends}
+    for index, kind in enumerate(rows):
+        if index in (2, 4, 6, 8):
+            tie = Device(cell.layout, "ptap1", w=f"{width:.3f}u", l="1u")
+            ties.append(cell.place(tie, x, row_y + 0.5, tie=True)["1"][1])
+            cell.rect("pSD", box(x, row_y, x + width, row_y + 2.0))
+            row_y += 2.0
+        device, count, pitch = (qa, 16, pitch_a) if kind == "a" else (qb, 8, pitch_b)
+        start = x + (width - count * pitch) / 2
+        units = [cell.place(device, start + k * pitch, row_y) for k in range(count)]
+        collector, base, emitter = (units[0][name][1] + units[-1][name][1] for name in ("C", "B", "E"))
+        if kind == "a":
+            cell.rect("Metal1", collector)
+            cell.rect("Metal1", box(left_outer - 0.5, base.bottom, base.right, base.top))
+            cell.rect("Metal1", box(start + 0.9, base.bottom, start + 1.5, collector.top))
+            cell.rect("Metal1", box(start + 0.9, collector.bottom, collector.left, collector.top))
+            landings["ptat_base"].append(("Metal1", box(left_outer - 0.5, base.bottom, left_outer + 0.5, base.top)))
+            cell.rect("Metal2", box(emitter.left, emitter.bottom, right_outer + 0.5, emitter.top))
+            landings["vss"].append(("Metal2", box(right_outer - 0.5, emitter.bottom, right_outer + 0.5, emitter.top)))
+        else:
+            cell.rect("Metal1", box(left_inner - 0.5, collector.bottom, collector.right, collector.top))
+            landings["ptat_collector"].append(("Metal1", box(left_inner - 0.5, collector.bottom, left_inner + 0.5,
+                                                              collector.top)))
+            cell.rect("Metal1", box(left_outer - 0.5, base.bottom, base.right, base.top))
+            landings["ptat_base"].append(("Metal1", box(left_outer - 0.5, base.bottom, left_outer + 0.5, base.top)))
+            cell.rect("Metal2", box(emitter.left, emitter.bottom, right_inner + 0.5, emitter.top))
+            landings["ptat_emitter"].append(("Metal2", box(right_inner - 0.5, emitter.bottom, right_inner + 0.5,
+                                                            emitter.top)))
+        row_y += height
+    for tie in ties:
+        cell.rect("Metal1", box(tie.left, tie.bottom, right_outer + 0.5, tie.top))
+        landings["vss"].append(("Metal1", box(right_outer - 0.5, tie.bottom, right_outer + 0.5, tie.top)))
+
+    straps = {}
+    for net, terminals in landings.items():
+        straps[net] = strap(cell, net, ends[net], terminals, width=1.0)
+    return straps, row_y, x + width + 4.5
+
+
+def bias(layout, labelled=True):
+    cell = Cell(layout, "bias", labelled)
+    x0 = 10.0
+    npn = Device(layout, "npn13G2", Nx=1)
+
+    # REPLICA
+    # Resistor bars, the feed string, then the helper and reference columns, which
+    # face Q1 and Q2 across the right edge.
+    rx = 104.0
+    rhc = rppd_bar(cell, REPLICA["rhc"][0], REPLICA["rhc"][1], rx, 3.0)
+    roffset = rppd_bar(cell, REPLICA["roffset"][0], REPLICA["roffset"][1], rx + 2.5, 3.0)
+    re1r = rppd_bar(cell, REPLICA["re1r"][0], REPLICA["re1r"][1], rx + 6.0, 3.0)
+    feed_w, feed_l = REPLICA["rfeed"]
+    string_x = rx + 11.0
+    bars = [rppd_bar(cell, feed_w, feed_l, string_x + 1.5 * k, 3.0) for k in range(14)]
+    last = rppd_bar(cell, feed_w, REPLICA["rhb_last"], string_x + 1.5 * 14, 3.0 + feed_l - REPLICA["rhb_last"])
+    dummies = [rppd_bar(cell, feed_w, feed_l, string_x - 1.5, 3.0),
+               rppd_bar(cell, feed_w, feed_l, string_x + 1.5 * 15, 3.0)]
+    rfeed, helper_string = bars[0], bars[1:] + [last]
+
+    xh = string_x + 1.5 * 16 + 5.5
+    xr = xh + 10.5
+    npn_column(cell, npn, 8, xh, 5.0, (-0.9, 0.1), (0.4, 0.9), (-5.5, -3.5))
+    _, bottom, top = npn_column(cell, npn, 8, xr, 5.0, (-0.9, 0.1), (0.4, 0.9), (-5.5, -3.5))
+    ties = [substrate_tie(cell, column + 3.5, bottom, top, bridge=column + 3.35) for column in (xh, xr)]
+    replica_right = xr + 4.5
+    top_pin = re1r["2"][1]
+
+    cell.wire("reference_base", "Metal3", box(xh - 0.9, bottom, xh + 0.1, top_pin.top))
+    helper_collector = cell.wire("helper_collector", "Metal3", box(xh + 0.4, 1.3, xh + 0.9, top))
+    helper_base = cell.wire("helper_base", "Metal2", box(xh - 5.5, bottom, xh - 3.5, top - 3.0))
+    reference_emitter = cell.wire("reference_emitter", "Metal3", box(xr - 0.9, bottom, xr + 0.1, top))
+    reference_collector = cell.wire("reference_collector", "Metal3", box(xr + 0.4, bottom, xr + 0.9, top))
+    reference_base = cell.wire("reference_base", "Metal2", box(xr - 5.5, bottom, xr - 3.5, top_pin.top))
+
+    # Reference base line over the top, from xre1r to both columns
+    cell.via("reference_base", top_pin, "Metal1", "Metal2")
+    base_line = cell.wire("reference_base", "Metal2", box(top_pin.left, top_pin.bottom, xr - 3.5, top_pin.top))
+    cell.via("reference_base", box(xh - 0.9, top_pin.bottom, xh + 0.1, top_pin.top), "Metal2", "Metal3")
+
+    # Offset resistor to the reference emitters, collector resistor to the helper collectors
+    pin = roffset["2"][1]
+    cell.via("reference_emitter", pin, "Metal1", "Metal4")
+    cell.wire("reference_emitter", "Metal4", box(pin.left, pin.bottom - 0.1, xr + 0.1, pin.top + 0.1))
+    cell.via("reference_emitter", box(xr - 0.9, pin.bottom - 0.1, xr + 0.1, pin.top + 0.1), "Metal3", "Metal4")
+    pin = rhc["1"][1]
+    cell.via("helper_collector", box(pin.left, pin.bottom, pin.right, pin.top), "Metal1", "Metal4")
+    cell.wire("helper_collector", "Metal4", box(pin.left, pin.bottom - 0.1, xh + 0.9, pin.top + 0.1))
+    cell.via("helper_collector", box(xh + 0.4, pin.bottom - 0.1, xh + 0.9, pin.top + 0.1), "Metal3", "Metal4")
+
+    # Feed string: alternate ends joined on Metal1, the short bar last
+    for index in range(len(helper_string) - 1):
+        end = "2" if index % 2 == 0 else "1"
+        first, second = helper_string[index][end][1], helper_string[index + 1][end][1]
+        cell.rect("Metal1", first + second)
+    pin = last["1"][1]
+    cell.via("helper_base", pin, "Metal1", "Metal4")
+    cell.wire("helper_base", "Metal4", box(pin.left, pin.bottom, xh - 3.5, pin.top))
+    cell.via("helper_base", box(xh - 5.5, pin.bottom, xh - 3.5, pin.top), "Metal2", "Metal4")
+    feed_pin = rfeed["1"][1] + helper_string[0]["1"][1]
+    cell.rect("Metal1", feed_pin)
+    feed_node = ("Metal1", feed_pin)
+    pin = rfeed["2"][1]
+    cell.via("b1", pin, "Metal1", "Metal3")
+    port_b1 = cell.wire("b1", "Metal3", box(pin.left, -4.0, pin.right, pin.top))
+
+    # SUPPLY RAIL BELOW
+    vss_rail = cell.wire("vss", "Metal1", box(0.0, -2.0, replica_right, -1.0))
+    for tie in ties:
+        cell.rect("Metal1", box(tie.left, -1.0, tie.right, tie.bottom))
+    for bar in (roffset, re1r, *dummies):
+        pin = bar["1"][1]
+        cell.rect("Metal1", box(pin.left, -1.0, pin.right, pin.top))
+    for dummy in dummies:
+        low, high = dummy["1"][1], dummy["2"][1]
+        cell.stack(low, "Metal1", "Metal2")
+        cell.stack(high, "Metal1", "Metal2")
+        cell.rect("Metal2", box(low.left, low.bottom, low.right, high.top))
+
+    # NMOS ROW
+    # Mirrored, so the gates face the channel above and the substrate tie lies below.
+    nmos_items = [
+        ("xmicb", "nmosHV", "38u", "2u", 19, True, 2),
+        ("xmncb", "nmosHV", "2u", "2u", 1, True, 2),
+        ("xmrelease", "nmosHV", "2u", "2u", 1, True, 2),
+        ("xmclear", "nmosHV", "1u", "1u", 1, True, 2),
+        ("xmstart", "nmosHV", "1u", "1u", 1, False, 3),
+        ("xmstart_enable", "nmosHV", "1u", "0.5u", 1, False, 3),
+        ("xmenable", "nmosHV", "8u", "0.5u", 1, False, 3),
+        ("xmenable_n", "nmosHV", "1u", "0.5u", 1, True, 2),
+        ("xmtest_n", "nmosHV", "1u", "0.5u", 1, False, 3),
+        ("xmtest", "nmosHV", "2u", "0.5u", 1, False, 3),
+        ("xmdischarge", "nmosHV", "1u", "0.5u", 1, True, 2),
+        ("xmndet", "nmosHV", "2u", "1u", 1, True, 2),
+        ("xmnbuf", "nmosHV", "5u", "1u", 1, True, 2),
+    ]
+    nmos, nmos_tie, nmos_end, _ = mos_row(cell, nmos_items, x0, 63.0, "ptap1", mirror=True, align="tie")
+    if nmos_end > rx - 1.0:
+        raise DrawError(f"bias: the NMOS row reaches {nmos_end}, into the replica")
+
+    # FEED FOLLOWER
+    # Its own well is its source, so its tie carries feed.
+    follow = mos(layout, "pmosHV", "64u", "1u", 8, reach=1.6, span=3 * DROP_PITCH)
+    follow_x = x0 + 8.0
+    follower = cell.place(follow, follow_x, 32.0)
+    width = follow.strips[-1].right + 0.07
+    follow_tie = cell.place(Device(layout, "ntap1", w=f"{width:.3f}u", l="1u"), follow_x, 32.0 + 8.0 + 1.2,
+                            tie=True)["1"][1]
+    cell.rect("NWell", box(follow_x - 0.62, 32.0 - 1.05, follow_x + width + 0.62, 32.0 + 8.0 + 1.2 + 1.62))
+    cell.rect("ThickGateOx", box(follow_x - 0.62, 32.0 - 1.05, follow_x + width + 0.62, 32.0 + 8.52))
+    follow_drops = [follow_x + width / 2 + DROP_PITCH * k for k in (-1, 0, 1)]
+
+    # COMPENSATION CAPACITOR OVER THE NMOS ROW
+    ccomp = cell.place(Device(layout, "cmim", w="63u", l="63u"), 6.0, 0.5)
+    comp_pad = top_plate_tab(cell, ccomp["top"][1], mim_box(ccomp), "left", 40.0, "Metal3", width=1.8)
+    cell.claim("reference_collector", "Metal3", comp_pad)
+    bottom_plate_tab(cell, ccomp["bottom"][1], "bottom", 30.0, "Metal1")
+
+    # CHANNEL
+    # One Metal4 track per net, joined by Metal3 drops to the rows above and below.
+    channel_nets = ["vss", "feed", "reference_collector", "reference_base", "icb", "nbuf", "ndet", "detector_feed",
+                    "test_mid", "start_tail", "start", "ncb", "test_off", "test", "en", "pbias", "ptat_base",
+                    "ptat_collector", "vdd"]
+    wide = {"vss": 1.0, "vdd": 1.0}
+    tracks, level = {}, 66.0
+    for net in channel_nets:
+        line = wide.get(net, 0.5)
+        tracks[net] = level + line / 2
+        level += line + 0.5
+    channel_top = level
+
+    # PMOS ROWS
+    # Two pairs of rows, each pair on one well tie. Every source is on VDD.
+    p4_items = [
+        ("xmoff", "pmosHV", "1u", "0.5u", 1, True, 2),
+        ("xmtest_p", "pmosHV", "1u", "0.5u", 1, True, 2),
+        ("xmenable_p", "pmosHV", "1u", "0.5u", 1, True, 2),
+        ("xmpullup", "pmosHV", "0.5u", "20u", 1, True, 2),
+        ("xmpcb", "pmosHV", "7.5u", "2u", 3, True, 2),
+        ("xmpdet", "pmosHV", "16u", "2u", 8, True, 2),
+    ]
+    p3_items = ([(f"xmpb{k}", "pmosHV", "2u", "4u", 1, True, 1) for k in range(1, 9)]
+                + [("xminject", "pmosHV", "10u", "4u", 5, True, 1),
+                   ("xmfeed", "pmosHV", "24u", "2u", 12, True, 1),
+                   ("xmpbuf", "pmosHV", "34u", "2u", 17, True, 1)])
+    p2_items = [(f"xmpr{k}", "pmosHV", "8u", "4u", 4, True, 1) for k in range(1, 9)]
+    p1_items = [(f"xmpa{k}", "pmosHV", "8u", "4u", 4, True, 1) for k in range(1, 9)]
+    line4 = channel_top + 1.5
+    line3 = line4 + 2.5 + 1.2 + 1.0 + 2.0 + 1.2
+    p3, p4_tie, _, _ = mos_row(cell, p3_items, x0, line3, "ntap1", mirror=True)
+    p4, _, p4_end, _ = mos_row(cell, p4_items, x0 + 2.5, line4, "ntap1", draw_tie=False)
+    line2 = line3 + 2.0
+    p2, p2_tie, p2_end, (_, tie_top) = mos_row(cell, p2_items, x0, line2, "ntap1")
+    line1 = tie_top + 2.0 + 1.2
+    p1, _, p1_end, _ = mos_row(cell, p1_items, x0, line1, "ntap1", mirror=True, draw_tie=False)
+
+    # Shared gate lines and drain lines
+    for row in (p1, p2, p3):
+        span(cell, "pbias", "Metal1", [device["G"][1] for device in row.values()])
+    span(cell, "pbias", "Metal2", [p3[f"xmpb{k}"]["B"][1] for k in range(1, 9)])
+    span(cell, "reference_collector", "Metal2", [p2[f"xmpr{k}"]["B"][1] for k in range(1, 9)])
+    ptat_base_line = span(cell, "ptat_base", "Metal2", [p1[f"xmpa{k}"]["B"][1] for k in range(1, 9)])
+    span(cell, "pbias", "Metal1", [p4["xmpcb"]["G"][1], p4["xmpdet"]["G"][1]])
+    x_pbias, x_vdd = x0 + 0.6, p4_end - 0.6
+    strap(cell, "pbias", x_pbias, [p3["xmpb1"]["B"], p3["xmpb1"]["G"], p2["xmpr1"]["G"], p1["xmpa1"]["G"]])
+    strap(cell, "vdd", x_vdd, [("Metal1", p4_tie), ("Metal1", p2_tie)])
+
+    # PTAT CORE
+    array_y = line1 + 3.0
+    straps, array_top, array_right = ptat_array(cell, x0 + 14.0, array_y)
+    cell.via("ptat_base", box(straps["ptat_base"].left, ptat_base_line.bottom, straps["ptat_base"].right,
+                              ptat_base_line.top), "Metal2", "Metal3")
+    cell.wire("ptat_base", "Metal3", box(straps["ptat_base"].left, ptat_base_line.bottom, straps["ptat_base"].right,
+                                         straps["ptat_base"].top))
+
+    # Loop resistor in three bars beside the emitter strap
+    loop = [rppd_bar(cell, 2.0, 23.0, array_right + 1.5 + 3.0 * k, array_y + 2.0) for k in range(3)]
+    for first, second, end in ((0, 1, "1"), (1, 2, "2")):
+        cell.rect("Metal1", loop[first][end][1] + loop[second][end][1])
+    pin = loop[0]["2"][1]
+    cell.via("ptat_emitter", pin, "Metal1", "Metal4")
+    cell.wire("ptat_emitter", "Metal4", box(straps["ptat_emitter"].left, pin.bottom, pin.right, pin.top))
+    cell.via("ptat_emitter", box(straps["ptat_emitter"].left, pin.bottom, straps["ptat_emitter"].right, pin.top),
+             "Metal3", "Metal4")
+    pin = loop[2]["1"][1]
+    cell.via("vss", pin, "Metal1", "Metal2")
+    cell.wire("vss", "Metal2", box(straps["vss"].left, pin.bottom, pin.right, pin.top))
+    cell.via("vss", box(straps["vss"].left, pin.bottom, straps["vss"].right, pin.top), "Metal2", "Metal3")
+
+    # Ramp capacitor over the QB rows at the emitter strap
+    cramp = cell.place(Device(layout, "cmim", w="31u", l="31u"), straps["ptat_emitter"].right - 30.0,
+                       array_y + 40.0)
+    plate = mim_box(cramp)
+    cell.via("ptat_emitter", box(straps["ptat_emitter"].left, plate.bottom + 1.0, straps["ptat_emitter"].right,
+                                 plate.top - 1.0), "Metal3", "Metal5")
+    ramp_pad = top_plate_tab(cell, cramp["top"][1], plate, "left", plate.center().y, "Metal3", width=1.8)
+    cell.claim("vdd", "Metal3", ramp_pad)
+
+    # CHANNEL DROPS
+    def row_drop(row, name, terminal, index):
+        return row[name][terminal], row[name]["drops"][index]
+
+    n = nmos
+    joins = {
+        "vss": [(("Metal1", nmos_tie), x0 + 30.0), (("Metal3", straps["vss"]), straps["vss"].center().x),
+                row_drop(p4, "xmpullup", "G", 1), (("Metal2", follower["B"][1]), follow_drops[2]),
+                (("Metal1", vss_rail), 1.0)],
+        "feed": [(feed_node, string_x + 1.7), (p3["xmfeed"]["B"], rx - 4.0), row_drop(n, "xmclear", "B", 1),
+                 (follower["A"], follow_drops[0])],
+        "reference_collector": [(("Metal3", reference_collector), xr + 0.65),
+                                (("Metal3", comp_pad), comp_pad.center().x), (follower["G"], follow_drops[1]),
+                                (p2["xmpr8"]["B"], p2["xmpr8"]["drops"][0])],
+        "reference_base": [(("Metal2", base_line), xh - 2.5),
+                           (p3["xminject"]["B"], p3["xminject"]["B"][1].left + 0.45)],
+        "icb": [row_drop(n, "xmicb", "B", 0)],
+        "nbuf": [row_drop(p3, "xmpbuf", "B", 0), row_drop(n, "xmnbuf", "B", 0), row_drop(n, "xmnbuf", "G", 1)],
+        "ndet": [row_drop(n, "xmtest", "A", 0), row_drop(n, "xmndet", "B", 0), row_drop(n, "xmndet", "G", 1),
+                 row_drop(n, "xmdischarge", "B", 0)],
+        "detector_feed": [(p4["xmpdet"]["B"], p4["xmpdet"]["B"][1].left + 1.5), row_drop(n, "xmtest", "B", 1)],
+        "test_mid": [row_drop(n, "xmtest_n", "A", 0), row_drop(n, "xmenable_n", "B", 0)],
+        "start_tail": [row_drop(n, "xmstart", "A", 0), row_drop(n, "xmstart_enable", "B", 1)],
+        "start": [row_drop(p4, "xmpullup", "B", 0), row_drop(n, "xmrelease", "B", 0), row_drop(n, "xmstart", "G", 2),
+                  row_drop(n, "xmclear", "G", 0)],
+        "ncb": [row_drop(p4, "xmpcb", "B", 1), row_drop(n, "xmncb", "B", 0), row_drop(n, "xmncb", "G", 1),
+                row_drop(n, "xmrelease", "G", 1), row_drop(n, "xmicb", "G", 1)],
+        "test_off": [row_drop(p4, "xmtest_p", "B", 0), row_drop(p4, "xmenable_p", "B", 0),
+                     row_drop(n, "xmtest_n", "B", 1), row_drop(n, "xmdischarge", "G", 1)],
+        "test": [row_drop(p4, "xmtest_p", "G", 1), row_drop(n, "xmtest", "G", 2), row_drop(n, "xmtest_n", "G", 2)],
+        "en": [row_drop(p4, "xmoff", "G", 1), row_drop(p4, "xmenable_p", "G", 1), row_drop(n, "xmenable", "G", 2),
+               row_drop(n, "xmstart_enable", "G", 2), row_drop(n, "xmenable_n", "G", 1)],
+        "pbias": [(p3["xmpb1"]["G"], x_pbias), (p4["xmpdet"]["G"], p4["xmpdet"]["G"][1].left + 0.45),
+                  row_drop(p4, "xmoff", "B", 0), row_drop(n, "xmenable", "B", 1)],
+        "ptat_base": [(("Metal2", ptat_base_line), x0 + 16.0), row_drop(n, "xmstart_enable", "A", 0)],
+        "ptat_collector": [(("Metal3", straps["ptat_collector"]), straps["ptat_collector"].center().x),
+                           row_drop(n, "xmenable", "A", 0)],
+        "vdd": [(("Metal1", p4_tie), x_vdd), row_drop(n, "xmstart", "B", 1), (rhc["2"], rx + 0.5),
+                (("Metal3", ramp_pad), ramp_pad.center().x)],
+    }
+
+    # Ports on the channel's ends: controls and supplies left, outputs right
+    right = max(p1_end, p2_end, replica_right) + 1.0
+    left_ports, right_ports = ("en", "test", "vdd", "vss"), ("icb", "nbuf", "ndet")
+    for net in channel_nets:
+        reach = (0.25,) if net in left_ports else (right - 0.25,) if net in right_ports else ()
+        track = cell.track(net, tracks[net], joins[net], line=wide.get(net, 0.5), reach=reach)
+        if net in left_ports:
+            cell.label(net, "Metal4", box(0.0, track.bottom, 1.0, track.top))
+        elif net in right_ports:
+            cell.label(net, "Metal4", box(right - 1.0, track.bottom, right, track.top))
+
+    # LABELS
+    cell.label("b1", "Metal3", box(port_b1.left, port_b1.bottom, port_b1.right, port_b1.bottom + 1.0))
+    cell.label("feed", "Metal1", feed_pin)
+    cell.label("helper_base", "Metal2", box(helper_base.left, helper_base.bottom, helper_base.right,
+                                            helper_base.bottom + 1.0))
+    cell.label("helper_collector", "Metal3", box(helper_collector.left, top - 1.0, helper_collector.right, top))
+    cell.label("reference_base", "Metal2", box(reference_base.left, bottom, reference_base.right, bottom + 1.0))
+    cell.label("reference_emitter", "Metal3", box(reference_emitter.left, bottom, reference_emitter.right,
+                                                  bottom + 1.0))
+    cell.label("reference_collector", "Metal3", box(reference_collector.left, bottom, reference_collector.right,
+                                                    bottom + 1.0))
+    emitter = straps["ptat_emitter"]
+    cell.label("ptat_emitter", "Metal3", box(emitter.left, emitter.top - 1.0, emitter.right, emitter.top))
+    cell.anchors = {"replica_right": replica_right, "channel": (66.0, channel_top), "tracks": tracks,
+                    "right": right}
+    return cell
+
+
+
+def lna_core(layout, labelled=True):
+    cell = Cell(layout, "lna_core", labelled)
+    plan = pair_plan(layout)
+    bias_cell = bias(layout, labelled=False)
+    pair = darlington(layout, labelled=False)
+    stage = cascode(layout, labelled=False)
+    detectors = detector_pair(layout, labelled=False)
+    anchors = bias_cell.anchors
+    tracks = anchors["tracks"]
+
+    # FLOORPLAN
+    # The RF ports leave the pair and cascode downwards on the bottom edge, the
+    # replica sits at the bias block's lower right beside Q1, and the detectors take
+    # the upper right with their ports on the top edge.
+    pair_x, pair_y = snap(anchors["replica_right"] + 4.2 - BASE_STRAP[0]), 5.0
+    cell.instance(bias_cell, 0.0, 0.0, {
+        "en": "en", "test": "test", "feed": "xbias_feed", "helper_base": "xbias_helper_base",
+        "helper_collector": "xbias_helper_collector", "reference_base": "xbias_reference_base",
+        "reference_emitter": "xbias_reference_emitter", "reference_collector": "xbias_reference_collector",
+        "ptat_emitter": "xbias_ptat_emitter"})
+    cell.instance(pair, pair_x, pair_y, {"b1": "b1", "e1": "e1", "b2x": "b2x", "e2": "e2", "c2": "c2",
+                                         "vc1": "xpair_vc1"})
+    cell.instance(stage, pair_x + plan["q3_x"], pair_y, {"col": "col"})
+    top = bias_cell.cell.dbbox().top
+    detectors_x = snap(pair_x + plan["q3_x"] + plan["q3"].bbox.right + 14.0 - detectors.cell.dbbox().left)
+    detectors_y = snap(top - detectors.cell.dbbox().top)
+    shift = cell.instance(detectors, detectors_x, detectors_y, {
+        "xdet_in_e": "xdet_in_e", "xdet_out_e": "xdet_out_e"})
+    right = detectors_x + detectors.cell.dbbox().right
+    ports = {net: (metal, shape.transformed(shift)) for net, metal, shape in detectors.labels}
+
+    # SUPPLY RAILS
+    # VDD on 5 um of Metal2 and VSS on 10 um of Metal1, about 10 mA each, from the left
+    # edge under the bias channel, then through the pair's own rails to the right edge.
+    # A taller pair lifts its rails, so the two parts meet in a step in the gap between
+    # the bias block and Q1's base strap.
+    low = anchors["channel"][0] + 2.4
+    rail = pair_y + plan["rail"]
+    if rail < low + 3.5:
+        raise DrawError("lna_core: the pair's rails lie below the bias channel")
+    step = pair_x + BASE_STRAP[0] - 0.4
+    vdd = cell.wire("vdd", "Metal2", box(0.0, low, step, low + 5.0))
+    vss = cell.wire("vss", "Metal1", box(0.0, low + 5.5, step, low + 15.5))
+    cell.wire("vdd", "Metal2", box(step - 2.0, low, step, rail + 1.5))
+    cell.wire("vss", "Metal1", box(step - 2.0, low + 5.5, step, rail + 12.0))
+    cell.wire("vdd", "Metal2", box(step - 2.0, rail - 3.5, right, rail + 1.5))
+    cell.wire("vss", "Metal1", box(step - 2.0, rail + 2.0, right, rail + 12.0))
+    channel_vdd, channel_vss = tracks["vdd"], tracks["vss"]
+    cell.via("vdd", box(6.5, channel_vdd - 0.5, 7.5, channel_vdd + 0.5), "Metal3", "Metal4")
+    cell.wire("vdd", "Metal3", box(6.5, vdd.bottom, 7.5, channel_vdd + 0.5))
+    cell.via("vdd", box(6.5, vdd.bottom + 0.5, 7.5, vdd.top - 0.5), "Metal2", "Metal3")
+    cell.wire("vss", "Metal3", box(0.75, channel_vss, 1.25, vss.top - 0.5))
+    cell.via("vss", box(0.5, vss.bottom + 0.5, 1.5, vss.top - 0.5), "Metal1", "Metal3")
+
+    # Risers to the detector pair's rails, left of it
+    riser = detectors_x + detectors.cell.dbbox().left - 6.0
+    top_rail, low_rail = ports["vdd"][1], ports["vss"][1]
+    cell.rect("Metal2", box(riser, rail - 3.5, riser + 2.0, top_rail.top))
+    cell.rect("Metal2", box(riser, top_rail.bottom, top_rail.left + 1.0, top_rail.top))
+    cell.rect("Metal1", box(riser + 2.5, rail + 2.0, riser + 4.5, low_rail.top))
+    cell.rect("Metal1", box(riser + 2.5, low_rail.bottom, low_rail.left + 1.0, low_rail.top))
+
+    # BIAS OUTPUTS
+    # icb down onto the cascode's base strap, nbuf out to the right edge, ndet up to
+    # the detectors' sink line.
+    edge = anchors["right"]
+    icb_x = pair_x + plan["q3_x"] + (BASE_STRAP[0] + BASE_STRAP[1]) / 2
+    strap_top = [shape for net, _, shape in stage.labels if net == "icb"][0]
+    strap_top = strap_top.transformed(db.DCplxTrans(1.0, 0.0, False, pair_x + plan["q3_x"], pair_y))
+    cell.wire("icb", "Metal4", box(edge - 1.0, tracks["icb"] - 0.25, icb_x + 0.25, tracks["icb"] + 0.25))
+    cell.drop("icb", ("Metal2", strap_top), icb_x, tracks["icb"])
+    nbuf = cell.wire("nbuf", "Metal4", box(edge - 1.0, tracks["nbuf"] - 0.25, right, tracks["nbuf"] + 0.25))
+    ndet_line = ports["ndet"][1]
+    ndet_x = detectors_x + 10.0
+    cell.wire("ndet", "Metal4", box(edge - 1.0, tracks["ndet"] - 0.25, ndet_x + 0.25, tracks["ndet"] + 0.25))
+    cell.drop("ndet", ("Metal2", box(ndet_x - 0.25, ndet_line.bottom, ndet_x + 0.25, ndet_line.top)), ndet_x,
+              tracks["ndet"])
+
+    # FEED PORT BESIDE B1
+    b1_port = [shape for net, _, shape in bias_cell.labels if net == "b1"][0]
+    feed = cell.wire("feed", "Metal3", box(b1_port.left, b1_port.bottom, pair_x + BASE_STRAP[0] - 2.0,
+                                           b1_port.bottom + 1.0))
+
+    # DETECTOR PORTS UP TO THE TOP EDGE
+    for net in ("det_a", "det_b", "vdet_in", "vdet_out"):
+        pad = ports[net][1]
+        stub = cell.wire(net, "Metal3", box(pad.left + 0.4, pad.bottom, pad.right - 0.4, top))
+        cell.label(net, "Metal3", box(stub.left, top - 1.0, stub.right, top))
+
+    # LABELS
+    cell.label("feed", "Metal3", box(feed.right - 1.0, feed.bottom, feed.right, feed.top))
+    cell.label("nbuf", "Metal4", box(right - 1.0, nbuf.bottom, right, nbuf.top))
+    cell.label("vdd", "Metal2", box(0.0, vdd.bottom, 1.0, vdd.top))
+    cell.label("vss", "Metal1", box(0.0, vss.bottom, 1.0, vss.top))
+    cell.label("icb", "Metal4", box(edge - 1.0, tracks["icb"] - 0.25, edge, tracks["icb"] + 0.25))
+    cell.label("ndet", "Metal4", box(edge - 1.0, tracks["ndet"] - 0.25, edge, tracks["ndet"] + 0.25))
+    return cell
+
+
+BLOCKS = {"darlington": darlington, "cascode": cascode, "detector": detector, "detector_pair": detector_pair,
+          "bias": bias, "lna_core": lna_core}
 
 
 def main():
