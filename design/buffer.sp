@@ -11,11 +11,14 @@ xq4_4 vdd b4 e4 vss npn13G2 Nx=4
 
 * SINK
 * The emitter sits near VDD - 0.85 V, up to 1.9 V at 2.75 V, so the sink is a
-* thick-oxide device. Fifty 5 um fingers copy the two of the bias block's diode.
-xmsink e4 nbuf vss vss sg13_hv_nmos w=250u l=1u ng=50 as=47.6p ad=42.5p ps=297u pd=267u   ; 2 mA
+* thick-oxide device. Forty-three 5 um fingers copy the two of the bias block's diode.
+xmsink e4 nbuf vss vss sg13_hv_nmos w=215u l=1u ng=43 as=40.85p ad=36.55p ps=255.9u pd=230.1u   ; 2 mA
 
-* OUTPUT COUPLING
-xco e4 rfout cap_cmim w=36.5u l=36.5u      ; 2 pF
+* OUTPUT
+* The series resistor brings the follower's low output impedance near 50 ohm, so
+* S22 is about -10 dB or better instead of -5 dB, at a cost of about 3 dB of gain.
+xrout e4 out vss rsil w=4u l=15.6u b=0    ; 28 ohm
+xco out rfout cap_cmim w=36.5u l=36.5u    ; 2 pF
 
 * WIRE LOADS
 * Estimates, to be replaced by extraction.

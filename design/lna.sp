@@ -5,22 +5,49 @@
 
 .subckt lna rfin rfout tone vdet_in vdet_out en test vdd vss
 
+* ROUTES OUTSIDE THE CORE
+* Extraction does not reach these, so each has an estimated series L and shunt C, about
+* 0.1 nH and 50 fF for each 100 um of Metal2, the C placed at the core's pin. The e2 route
+* is Q2's whole degeneration, so its length moves Q2's current gain and the input most.
+.param l_b1=0.1n c_b1=50f       ; 100 um from Lg to Q1's base
+.param l_feed=0.1n c_feed=50f   ; 100 um from the bias feed to the Lg side of Cb
+.param l_e1=0.05n c_e1=25f      ; 50 um from Q1's emitter to Lt
+.param l_b2x=0.05n c_b2x=25f    ; 50 um from Lt to Q2's base
+.param l_e2=0.05n c_e2=25f      ; 50 um from Q2's emitter to the ground plane
+.param l_col=0.1n c_col=50f     ; 100 um from the cascode collector to the load and buffer
+
+lroute_b1 lg_end b1 {l_b1}
+croute_b1 b1 vss {c_b1}
+lroute_feed a feed {l_feed}
+croute_feed feed vss {c_feed}
+lroute_e1 e1 lt_start {l_e1}
+croute_e1 e1 vss {c_e1}
+lroute_b2x lt_end b2x {l_b2x}
+croute_b2x b2x vss {c_b2x}
+lroute_e2 e2 vss {l_e2}
+croute_e2 e2 vss {c_e2}
+lroute_col col load {l_col}
+croute_col col vss {c_col}
+
 * INPUT NETWORK
-* The shunt resistor at RFIN holds the input resistance positive below the band,
-* where the Lt branch turns capacitive and Q1's current gain makes it negative.
-xrin rfin vss vss rppd w=1u l=3.34u b=0   ; 910 ohm
-xcb rfin a cap_cmim w=31.2u l=31.2u       ; 1.46 pF, with Lg tunes the input
-xlg a b1 coil l=4.9n                      ; cancels Q1's input capacitance
-xlt e1 b2x coil l=1.0n                    ; excess over Q2's resonance gives the 50 ohm
-xle e2 vss coil l=0.1n                    ; Q2 degeneration
+* The shunt resistor at RFIN holds the input resistance positive below the band, where
+* the Lt branch turns capacitive and Q1's current gain makes it negative. Placed in the
+* Lt branch the damping costs more: a series resistor at Q2's base adds to Q1's emitter
+* load and its noise, and a resistor across Lt does nothing where Lt is near a short.
+xrin rfin vss vss rppd w=1u l=7.53u b=0   ; 2 kohm
+xcb rfin a cap_cmim w=50u l=50u           ; 3.75 pF, a small reactance beside Lg
+xlg a lg_end coil l=4.25n                 ; cancels Q1's input capacitance
+xlt lt_start lt_end coil l=1.48n          ; excess over Q2's resonance gives the real part
 
 * LOAD
-* Rd damps the load, so S21 falls by only about 1.2 dB from 5.15 to 5.85 GHz.
-xld vdd col coil l=1.26n
-xrd vdd col vss rppd w=2u l=2.22u b=0     ; 310 ohm, sets the gain near 19 dB
+* Rd is an rsil, whose rise with temperature and at the slow corner offsets part of the
+* pair's loss of current gain there. It damps the load to a loaded Q near 1.
+xld vdd load coil l=1.79n
+xrd vdd load vss rsil w=4u l=27.9u b=0    ; 50 ohm, sets S21 near 19 dB
+xcload load vss cap_cmim w=7.8u l=7.8u    ; 90 fF, with Ld puts the load's peak near 7 GHz
 
-xcore b1 e1 b2x e2 a col det_a rfout vdet_in vdet_out nbuf en test vdd vss lna_core
-xbuffer col rfout nbuf vdd vss buffer
+xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd vss lna_core
+xbuffer load rfout nbuf vdd vss buffer
 xtest tone rfin det_a test vss test_path
 
 .ends lna

@@ -66,6 +66,7 @@ def figures(freq, s):
         "delta_max": delta[in_stable].max(),
         "s21_5g5_db": db(s21[spot]),
         "k_min_60g": k.min(),
+        "s22_max_db": db(s22[band]).max(),
     }
 
 

@@ -49,12 +49,14 @@ def test_attenuator_figures(tmp_path):
     assert got["delta_max"] == pytest.approx(1 / 11, abs=1e-9)
     assert got["s21_5g5_db"] == pytest.approx(db(4 / 11), abs=1e-9)
     assert got["k_min_60g"] == pytest.approx(3.0, abs=1e-9)
+    assert got["s22_max_db"] == pytest.approx(db(1 / 11), abs=1e-9)
 
 
 def test_amplifier_figures(tmp_path):
     got = measure(write_s2p(tmp_path, sweep_of(AMPLIFIER)))
     assert got["s21_min_db"] == pytest.approx(db(4.0), abs=1e-9)
     assert got["s11_max_db"] == pytest.approx(db(0.5), abs=1e-9)
+    assert got["s22_max_db"] == pytest.approx(db(0.2), abs=1e-9)
     assert got["k_min"] == pytest.approx(1.8, abs=1e-9)
     assert got["delta_max"] == pytest.approx(0.1, abs=1e-9)
 
@@ -72,6 +74,7 @@ def test_swapped_ports_change_gain_and_match(tmp_path):
     got = measure(tmp_path / "flipped.s2p")
     assert got["s21_min_db"] == pytest.approx(db(0.05), abs=1e-9)
     assert got["s11_max_db"] == pytest.approx(db(0.2), abs=1e-9)
+    assert got["s22_max_db"] == pytest.approx(db(0.5), abs=1e-9)
     assert got["k_min"] == pytest.approx(1.8, abs=1e-9)
 
 
@@ -96,6 +99,18 @@ def test_gain_and_match_worst_in_band(order):
     got = figures(SWEEP, s)
     assert got["s21_min_db"] == pytest.approx(db(2.0), abs=1e-9)
     assert got["s11_max_db"] == pytest.approx(db(0.7), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_match_worst_in_band(order):
+    s = sweep_of(AMPLIFIER)
+    edges = [at(5.15), at(5.85)][::order]
+    s[edges[0], 1, 1], s[edges[1], 1, 1] = 0.6, 0.4
+    for outside in (at(5.1), at(5.9)):
+        s[outside, 1, 1] = 0.9
+    got = figures(SWEEP, s)
+    assert got["s22_max_db"] == pytest.approx(db(0.6), abs=1e-9)
+    assert got["s11_max_db"] == pytest.approx(db(0.5), abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -197,7 +212,7 @@ def test_cli_prints_every_figure(tmp_path, cli, figures_of):
     run = cli("sparams", signoff_dir=tmp_path)
     assert run.returncode == 0, run.stderr
     got = figures_of(run.stdout)
-    assert list(got) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s21_5g5_db", "k_min_60g"]
+    assert list(got) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s21_5g5_db", "k_min_60g", "s22_max_db"]
     assert got["k_min"] == pytest.approx(3.0, abs=1e-9)
 
 
@@ -239,6 +254,7 @@ def test_ngspice_attenuator(ngspice, port_a, port_b, s11):
     assert got["delta_max"] == pytest.approx(1 / 11, abs=1e-5)
     assert got["s21_5g5_db"] == pytest.approx(db(4 / 11), abs=1e-4)
     assert got["k_min_60g"] == pytest.approx(3.0, abs=1e-4)
+    assert got["s22_max_db"] == pytest.approx(db(1 / 11 if s11 == 5 / 11 else 5 / 11), abs=1e-4)
 
 
 def test_ngspice_column_order_of_a_one_way_two_port(ngspice):
@@ -264,3 +280,4 @@ wrs2p sp.s2p
     assert got["s11_max_db"] == pytest.approx(db(1 / 3), abs=1e-4)
     assert got["k_min"] == pytest.approx(1.0, abs=1e-4)
     assert got["delta_max"] == pytest.approx(1 / 3, abs=1e-5)
+    assert got["s22_max_db"] == pytest.approx(db(1 / 3), abs=1e-4)
