@@ -144,12 +144,12 @@ xmstart_enable start_tail en ptat_base vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34
 * DARLINGTON REPLICA
 * The helper and the reference copy Q1 and Q2 at lower density, so b1 = VBE1 + VBE2
 * is rebuilt as VBE_helper + VBE_reference + the drop across xroffset. Scaling for
-* the pair of 8 x Nx=2 (Q1, 1.4 mA, R_E1 560 ohm) and 8 x Nx=5 (Q2, 4 mA):
-* - helper 8 x Nx=1 at I1 / 14, set by xre1r = 14 R_E1, so Q1 is 7 times denser
+* the pair of 8 x Nx=6 (Q1, 1.7 mA, R_E1 470 ohm) and 8 x Nx=5 (Q2, 4 mA):
+* - helper 8 x Nx=3 at I1 / 14, set by xre1r = 14 R_E1, so Q1 is 7 times denser
 * - reference 8 x Nx=1 at 40 uA, so Q2 is 20 times denser
-* - xroffset / xrloop = ln(7 x 20) / (4 ln 32) + 0.014, the last term for about
-*   5 mV of ohmic drop in the pair; a change of Q1, Q2 or I2 by a factor F moves
-*   the offset by VT ln F, that is xroffset by 0.07 xrloop for each factor of e
+* - xroffset / xrloop = ln(7 x 20) / (4 ln 32), which gives I2 = 4.0 mA at tt with the
+*   pair's ohmic drops; a change of Q1, Q2 or I2 by a factor F moves the offset by
+*   VT ln F, that is xroffset by 0.07 xrloop for each factor of e
 * - helper base feed = 13.45 xrfeed, the current ratio 14 less the helper's
 *   4 % lower beta at its density, and xrhc = 14 R_C1
 * The feed follower, not the reference current, supplies both base currents.
@@ -182,19 +182,19 @@ xrhb11 helper_feed10 helper_feed11 vss rppd w=0.5u l=20u b=0
 xrhb12 helper_feed11 helper_feed12 vss rppd w=0.5u l=20u b=0
 xrhb13 helper_feed12 helper_feed13 vss rppd w=0.5u l=20u b=0
 xrhb14 helper_feed13 helper_base vss rppd w=0.5u l=9u b=0   ; and 0.45 of one
-xrhc vdd helper_collector vss rppd w=1u l=25.4u b=0   ; 6.6 kohm, holds the helper VCE near Q1's
-xqh1 helper_collector helper_base reference_base vss npn13G2 Nx=1   ; helper, 100 uA
-xqh2 helper_collector helper_base reference_base vss npn13G2 Nx=1
-xqh3 helper_collector helper_base reference_base vss npn13G2 Nx=1
-xqh4 helper_collector helper_base reference_base vss npn13G2 Nx=1
-xqh5 helper_collector helper_base reference_base vss npn13G2 Nx=1
-xqh6 helper_collector helper_base reference_base vss npn13G2 Nx=1
-xqh7 helper_collector helper_base reference_base vss npn13G2 Nx=1
-xqh8 helper_collector helper_base reference_base vss npn13G2 Nx=1
-xre1r reference_base vss vss rppd w=2u l=61u b=0   ; 7.9 kohm, 14 R_E1
+xrhc vdd helper_collector vss rppd w=1u l=21.92u b=0   ; 5.7 kohm, holds the helper VCE near Q1's
+xqh1 helper_collector helper_base reference_base vss npn13G2 Nx=3   ; helper, 120 uA
+xqh2 helper_collector helper_base reference_base vss npn13G2 Nx=3
+xqh3 helper_collector helper_base reference_base vss npn13G2 Nx=3
+xqh4 helper_collector helper_base reference_base vss npn13G2 Nx=3
+xqh5 helper_collector helper_base reference_base vss npn13G2 Nx=3
+xqh6 helper_collector helper_base reference_base vss npn13G2 Nx=3
+xqh7 helper_collector helper_base reference_base vss npn13G2 Nx=3
+xqh8 helper_collector helper_base reference_base vss npn13G2 Nx=3
+xre1r reference_base vss vss rppd w=2.4u l=60.93u b=0   ; 6.6 kohm, 14 R_E1
 * The reference base sits VT ln 7 above VBE2, and xminject takes that PTAT part back
 * off xre1r, so the helper current follows VBE2 / R_E1 as I1 does at every temperature.
-xminject reference_base pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u   ; 6.3 uA
+xminject reference_base pbias vdd vdd sg13_hv_pmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u   ; 7.6 uA, VT ln 7 across xre1r
 xqr1 reference_collector reference_base reference_emitter vss npn13G2 Nx=1   ; reference
 xqr2 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr3 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
@@ -203,7 +203,7 @@ xqr5 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr6 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr7 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr8 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
-xroffset reference_emitter vss vss rppd w=2u l=25.58u b=0   ; 3.3 kohm, 136 mV at 40 uA
+xroffset reference_emitter vss vss rppd w=2u l=25.05u b=0   ; 3.2 kohm, 133 mV at 40 uA
 
 * CASCODE BASE SINK
 * The copies below have 2 um long fingers, which carry 6 % more than the 4 um ones,
@@ -227,10 +227,5 @@ xmenable_p test_off en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p p
 xmtest_n test_off test test_mid vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmenable_n test_mid en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdischarge ndet test_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds ndet low
-
-* WIRE LOADS
-* Routes outside the core, estimated.
-cwire_b1 b1 vss 30f   ; estimate, route to the Lg side of Cb
-cwire_nbuf nbuf vss 60f   ; estimate, route to the buffer outside the core
 
 .ends bias

@@ -1,33 +1,31 @@
 .include coil.sp
+.include route.sp
 .include lna_core.sp
 .include buffer.sp
 .include test_path.sp
 
-.subckt lna rfin rfout tone vdet_in vdet_out en test vdd vss
+.subckt lna_periphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vss
 
 * ROUTES OUTSIDE THE CORE
-* Extraction does not reach these, so each has an estimated series L and shunt C, about
-* 0.1 nH and 50 fF for each 100 um of Metal2, the C placed at the core's pin. The e2 route
-* is Q2's whole degeneration, so its length moves Q2's current gain and the input most.
-.param l_b1=0.1n c_b1=50f       ; 100 um from Lg to Q1's base
-.param l_feed=0.1n c_feed=50f   ; 100 um from the bias feed to the Lg side of Cb
-.param l_e1=0.05n c_e1=25f      ; 50 um from Q1's emitter to Lt
-.param l_b2x=0.05n c_b2x=25f    ; 50 um from Lt to Q2's base
-.param l_e2=0.05n c_e2=25f      ; 50 um from Q2's emitter to the ground plane
-.param l_col=0.1n c_col=50f     ; 100 um from the cascode collector to the load and buffer
+* Extraction does not reach these. Each is about 1 nH and 0.5 fF per um, with 3.7 ohm per
+* mm of TopMetal2 3 um wide, from the port places of the core's floorplan to the coils
+* that face its bottom edge. The e2 route is Q2's whole degeneration, so its length
+* moves Q2's current gain and the input most.
+.param l_b1=0.1n r_b1=0.37 c_b1=50f       ; 100 um from Lg to Q1's base
+.param l_feed=0.1n r_feed=0.37 c_feed=50f ; 100 um from the bias feed to the Lg side of Cb
+.param l_e1=0.05n r_e1=0.19 c_e1=25f      ; 50 um from Q1's emitter to Lt
+.param l_b2x=0.05n r_b2x=0.19 c_b2x=25f   ; 50 um from Lt to Q2's base
+.param l_e2=0.05n r_e2=0.19 c_e2=25f      ; 50 um from Q2's emitter to the ground plane
+.param l_col=0.1n r_col=0.37 c_col=50f    ; 100 um from the cascode collector to the load and buffer
+.param c_nbuf=60f                         ; 150 um of Metal4 to the buffer sink, DC only
 
-lroute_b1 lg_end b1 {l_b1}
-croute_b1 b1 vss {c_b1}
-lroute_feed a feed {l_feed}
-croute_feed feed vss {c_feed}
-lroute_e1 e1 lt_start {l_e1}
-croute_e1 e1 vss {c_e1}
-lroute_b2x lt_end b2x {l_b2x}
-croute_b2x b2x vss {c_b2x}
-lroute_e2 e2 vss {l_e2}
-croute_e2 e2 vss {c_e2}
-lroute_col col load {l_col}
-croute_col col vss {c_col}
+xroute_b1 b1 lg_end vss route l={l_b1} r={r_b1} c={c_b1}
+xroute_feed feed a vss route l={l_feed} r={r_feed} c={c_feed}
+xroute_e1 e1 lt_start vss route l={l_e1} r={r_e1} c={c_e1}
+xroute_b2x b2x lt_end vss route l={l_b2x} r={r_b2x} c={c_b2x}
+xroute_e2 e2 vss vss route l={l_e2} r={r_e2} c={c_e2}
+xroute_col col load vss route l={l_col} r={r_col} c={c_col}
+cwire_nbuf nbuf vss {c_nbuf}
 
 * INPUT NETWORK
 * The shunt resistor at RFIN holds the input resistance positive below the band, where
@@ -46,8 +44,15 @@ xld vdd load coil l=1.79n
 xrd vdd load vss rsil w=4u l=27.9u b=0    ; 50 ohm, sets S21 near 19 dB
 xcload load vss cap_cmim w=7.8u l=7.8u    ; 90 fF, with Ld puts the load's peak near 7 GHz
 
-xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd vss lna_core
 xbuffer load rfout nbuf vdd vss buffer
 xtest tone rfin det_a test vss test_path
 
+.ends lna_periphery
+
+* The benches that probe inside the core place these two instances themselves, because
+* signoff renames the core's inner nets for its extracted layout only where the core is
+* instantiated in the deck.
+.subckt lna rfin rfout tone vdet_in vdet_out en test vdd vss
+xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vss lna_periphery
+xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd vss lna_core
 .ends lna

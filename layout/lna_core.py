@@ -43,23 +43,24 @@ NPN_PITCH = 7.11  # pSD height of an npn13G2, so neighbours in a column share pS
 # Every size that the input network's tuning may move, as in design/darlington.sp,
 # design/cascode.sp and design/bias.sp. Lengths are in um. LVS fails on any mismatch.
 PAIR = {
-    "q1": (2, 8),  # npn13G2 Nx, instances
+    "q1": (6, 8),  # npn13G2 Nx, instances
     "q2": (5, 8),
     "q3": (5, 8),
-    "cx1": 10.6,  # cap_cmim side
-    "cx2": 24.2,
+    "cx1": None,  # cap_cmim side, None where there is none
+    "cx2": 15.5,
     "cvc1": 45.0,
     "cdec": 45.0,
-    "re1": (2.0, 4.1),  # rppd w, l
-    "rc1": (2.0, 3.45),
+    "re1": (2.4, 4.1),  # rppd w, l
+    "rc1": (2.0, 2.88),
     "rcb": (1.0, 10.35),
     "rb2": (10.0, 0.5),  # rsil w, l
     "rdec": (4.0, 2.0),
 }
 REPLICA = {
-    "rhc": (1.0, 25.4),
-    "roffset": (2.0, 25.58),
-    "re1r": (2.0, 61.0),
+    "rhc": (1.0, 21.92),
+    "roffset": (2.0, 25.05),
+    "re1r": (2.4, 60.93),
+    "helper": 3,  # npn13G2 Nx of the eight helper units
     "rfeed": (0.5, 20.0),  # xrfeed and xrhb1 to xrhb13
     "rhb_last": 9.0,  # xrhb14
 }
@@ -495,6 +496,8 @@ def pair_plan(layout):
     plan["rail"] = snap(plan["top"] + 1.5 + longest + 1.5)
     plan["cvc1"] = plan["rail"] + 6.0  # MIM bottoms
     plan["cdec"] = plan["cvc1"] + PAIR["cvc1"] + 5.6
+    # VC1's capacitor keeps its overlap with the cascode's above it as Q1 grows
+    plan["cvc1_x"] = snap(max(BASE_STRAP[0], plan["q3_x"] - 36.95))
     return plan
 
 
@@ -545,11 +548,12 @@ def darlington(layout, labelled=True):
     cell.stack(box(q2_x + e2_span[0] + 0.1, plate.bottom + 0.4, q2_x + e2_span[1] - 0.1, plate.top - 1.6),
                "Metal3", "Metal5")
     top_plate_tab(cell, cx2["top"][1], plate, "bottom", q2_x - 4.8, "Metal2")
-    cx1_y = 8.0 if -5.8 + PAIR["cx1"] + 1.2 <= cx2["bottom"][1].left - 0.6 else cx2["bottom"][1].top + 5.0
-    cx1 = cell.place(Device(layout, "cmim", w=f"{PAIR['cx1']}u", l=f"{PAIR['cx1']}u"), -5.8, cx1_y)
-    plate = mim_box(cx1)
-    cell.stack(box(e1_span[0], plate.bottom + 0.4, e1_span[1], plate.top - 1.6), "Metal3", "Metal5")
-    top_plate_tab(cell, cx1["top"][1], plate, "bottom", -4.8, "Metal2")
+    if PAIR["cx1"]:
+        cx1_y = 8.0 if -5.8 + PAIR["cx1"] + 1.2 <= cx2["bottom"][1].left - 0.6 else cx2["bottom"][1].top + 5.0
+        cx1 = cell.place(Device(layout, "cmim", w=f"{PAIR['cx1']}u", l=f"{PAIR['cx1']}u"), -5.8, cx1_y)
+        plate = mim_box(cx1)
+        cell.stack(box(e1_span[0], plate.bottom + 0.4, e1_span[1], plate.top - 1.6), "Metal3", "Metal5")
+        top_plate_tab(cell, cx1["top"][1], plate, "bottom", -4.8, "Metal2")
 
     # EMITTER AND COLLECTOR RESISTORS ABOVE Q1
     re1 = rppd_bar(cell, PAIR["re1"][0], PAIR["re1"][1], e1_span[0] - 0.6, top1 + 1.0)
@@ -573,7 +577,7 @@ def darlington(layout, labelled=True):
         cell.rect("Metal1", box(tie.left, tie.top, tie.right, vss.top))
 
     # VC1 DECOUPLING ABOVE THE RAILS
-    cvc1 = cell.place(Device(layout, "cmim", w=f"{PAIR['cvc1']}u", l=f"{PAIR['cvc1']}u"), BASE_STRAP[0], plan["cvc1"])
+    cvc1 = cell.place(Device(layout, "cmim", w=f"{PAIR['cvc1']}u", l=f"{PAIR['cvc1']}u"), plan["cvc1_x"], plan["cvc1"])
     middle = (vc1_span[0] + vc1_span[1]) / 2
     pad = top_plate_tab(cell, cvc1["top"][1], mim_box(cvc1), "bottom", middle, "Metal3")
     vc1 = cell.rect("Metal3", box(vc1_span[0], bottom, vc1_span[1], pad.top))
@@ -636,7 +640,7 @@ def cascode(layout, labelled=True):
     vcb_dec = cell.rect("Metal3", box(middle - 0.5, end.bottom, middle + 0.5, pad.top))
     below = plan["cvc1"] + PAIR["cvc1"] + 0.6 - 0.5  # into the VC1 capacitor's plate
     left = max(pad.right + 1.0, cdec["bottom"][1].left)
-    right = min(left + 5.0, BASE_STRAP[0] - shift + PAIR["cvc1"] + 0.6)
+    right = min(left + 5.0, plan["cvc1_x"] - shift + PAIR["cvc1"] + 0.6)
     if right - left < 2.0:
         raise DrawError("cascode: the two decoupling plates do not overlap enough to be joined")
     cell.rect("Metal5", box(left, below, right, cdec["bottom"][1].bottom))
@@ -863,16 +867,19 @@ def bias(layout, labelled=True):
                rppd_bar(cell, feed_w, feed_l, string_x + 1.5 * 15, 3.0)]
     rfeed, helper_string = bars[0], bars[1:] + [last]
 
+    helper = Device(layout, "npn13G2", Nx=REPLICA["helper"])
+    he, hc = column_straps(helper) if REPLICA["helper"] > 1 else ((-0.9, 0.1), (0.4, 0.9))
     xh = string_x + 1.5 * 16 + 5.5
-    xr = xh + 10.5
-    npn_column(cell, npn, 8, xh, 5.0, (-0.9, 0.1), (0.4, 0.9), (-5.5, -3.5))
+    xr = xh + helper.bbox.right + 10.5 - npn.bbox.right
+    npn_column(cell, helper, 8, xh, 5.0, he, hc, (-5.5, -3.5))
     _, bottom, top = npn_column(cell, npn, 8, xr, 5.0, (-0.9, 0.1), (0.4, 0.9), (-5.5, -3.5))
-    ties = [substrate_tie(cell, column + 3.5, bottom, top, bridge=column + 3.35) for column in (xh, xr)]
+    ties = [substrate_tie(cell, column + device.bbox.right + 0.15, bottom, top, bridge=column + device.bbox.right)
+            for column, device in ((xh, helper), (xr, npn))]
     replica_right = xr + 4.5
     top_pin = re1r["2"][1]
 
-    cell.wire("reference_base", "Metal3", box(xh - 0.9, bottom, xh + 0.1, top_pin.top))
-    helper_collector = cell.wire("helper_collector", "Metal3", box(xh + 0.4, 1.3, xh + 0.9, top))
+    cell.wire("reference_base", "Metal3", box(xh + he[0], bottom, xh + he[1], top_pin.top))
+    helper_collector = cell.wire("helper_collector", "Metal3", box(xh + hc[0], 1.3, xh + hc[1], top))
     helper_base = cell.wire("helper_base", "Metal2", box(xh - 5.5, bottom, xh - 3.5, top - 3.0))
     reference_emitter = cell.wire("reference_emitter", "Metal3", box(xr - 0.9, bottom, xr + 0.1, top))
     reference_collector = cell.wire("reference_collector", "Metal3", box(xr + 0.4, bottom, xr + 0.9, top))
@@ -881,7 +888,7 @@ def bias(layout, labelled=True):
     # Reference base line over the top, from xre1r to both columns
     cell.via("reference_base", top_pin, "Metal1", "Metal2")
     base_line = cell.wire("reference_base", "Metal2", box(top_pin.left, top_pin.bottom, xr - 3.5, top_pin.top))
-    cell.via("reference_base", box(xh - 0.9, top_pin.bottom, xh + 0.1, top_pin.top), "Metal2", "Metal3")
+    cell.via("reference_base", box(xh + he[0], top_pin.bottom, xh + he[1], top_pin.top), "Metal2", "Metal3")
 
     # Offset resistor to the reference emitters, collector resistor to the helper collectors
     pin = roffset["2"][1]
@@ -890,8 +897,8 @@ def bias(layout, labelled=True):
     cell.via("reference_emitter", box(xr - 0.9, pin.bottom - 0.1, xr + 0.1, pin.top + 0.1), "Metal3", "Metal4")
     pin = rhc["1"][1]
     cell.via("helper_collector", box(pin.left, pin.bottom, pin.right, pin.top), "Metal1", "Metal4")
-    cell.wire("helper_collector", "Metal4", box(pin.left, pin.bottom - 0.1, xh + 0.9, pin.top + 0.1))
-    cell.via("helper_collector", box(xh + 0.4, pin.bottom - 0.1, xh + 0.9, pin.top + 0.1), "Metal3", "Metal4")
+    cell.wire("helper_collector", "Metal4", box(pin.left, pin.bottom - 0.1, xh + hc[1], pin.top + 0.1))
+    cell.via("helper_collector", box(xh + hc[0], pin.bottom - 0.1, xh + hc[1], pin.top + 0.1), "Metal3", "Metal4")
 
     # Feed string: alternate ends joined on Metal1, the short bar last
     for index in range(len(helper_string) - 1):
@@ -985,7 +992,7 @@ def bias(layout, labelled=True):
         ("xmpdet", "pmosHV", "16u", "2u", 8, True, 2),
     ]
     p3_items = ([(f"xmpb{k}", "pmosHV", "2u", "4u", 1, True, 1) for k in range(1, 9)]
-                + [("xminject", "pmosHV", "10u", "4u", 5, True, 1),
+                + [("xminject", "pmosHV", "12u", "4u", 6, True, 1),
                    ("xmfeed", "pmosHV", "24u", "2u", 12, True, 1),
                    ("xmpbuf", "pmosHV", "34u", "2u", 17, True, 1)])
     p2_items = [(f"xmpr{k}", "pmosHV", "8u", "4u", 4, True, 1) for k in range(1, 9)]
