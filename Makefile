@@ -11,7 +11,7 @@ LOGS := build/test
 
 TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
 
-.PHONY: all deps test sim trim crossings layout kit-rules clean
+.PHONY: all deps test sim trim crossings layout kit-rules layout-picture clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
 all: deps
@@ -80,6 +80,10 @@ layout:
 # The project's own check of LU.b and the wide-metal spacing on the drawn core
 kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/lna_core.gds lna_core
+
+# The committed picture of the drawn core
+layout-picture: layout
+	$(PYTHON) layout/plot_layout.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build .pytest_cache lna_measure/__pycache__ tests/__pycache__
