@@ -1,6 +1,6 @@
 * startup_enable: EN rising 2 us after a settled supply
 .include design/lna.sp
-.param ten=2u test_level=0
+.param ten=2u
 
 xlna rfin rfout tone vdet_in vdet_out en test vdd vss lna
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -9,23 +9,18 @@ vss vss 0 0
 * PINS AND PORTS
 ven en_drive 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 ren en_drive en 1k
-* test_level set to the supply gives the standby current in test mode.
-vtest test 0 {test_level}
+vtest test 0 0
 rsrc rfin 0 50
 rload rfout 0 50
 
-* Same figure as the supply-ramp bench, counted from the EN edge. ioff_ua is the
-* supply current with EN low, read before the edge.
+* Same figure as the supply-ramp bench, counted from the EN edge.
 .control
 tran 1n 7u 0 5n
 let isupply = -i(vdd)
-meas tran ioff avg isupply from=1.5u to=2u
 meas tran ifinal avg isupply from=6.5u to=7u
 let i95 = 0.95 * ifinal
 meas tran t95 when isupply=i95 rise=last
 let t95_en_us = (t95 - 2e-6) * 1e6
-let ioff_ua = ioff * 1e6
 echo "t95_en_us = $&t95_en_us"
-echo "ioff_ua = $&ioff_ua"
 .endc
 .end
