@@ -144,7 +144,7 @@ xmstart_enable start_tail en ptat_base vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34
 * DARLINGTON REPLICA
 * The helper and the reference copy Q1 and Q2 at lower density, so b1 = VBE1 + VBE2
 * is rebuilt as VBE_helper + VBE_reference + the drop across xroffset. Scaling for
-* the pair of 8 x Nx=6 (Q1, 1.7 mA, R_E1 470 ohm) and 8 x Nx=5 (Q2, 4 mA):
+* the pair of 8 x Nx=6 (Q1, 2 mA, R_E1 390 ohm) and 8 x Nx=5 (Q2, 4 mA):
 * - helper 8 x Nx=3 at I1 / 14, set by xre1r = 14 R_E1, so Q1 is 7 times denser
 * - reference 8 x Nx=1 at 40 uA, so Q2 is 20 times denser
 * - xroffset / xrloop = ln(7 x 20) / (4 ln 32), which gives I2 = 4.0 mA at tt with the
@@ -182,8 +182,8 @@ xrhb11 helper_feed10 helper_feed11 vss rppd w=0.5u l=20u b=0
 xrhb12 helper_feed11 helper_feed12 vss rppd w=0.5u l=20u b=0
 xrhb13 helper_feed12 helper_feed13 vss rppd w=0.5u l=20u b=0
 xrhb14 helper_feed13 helper_base vss rppd w=0.5u l=9u b=0   ; and 0.45 of one
-xrhc vdd helper_collector vss rppd w=1u l=21.92u b=0   ; 5.7 kohm, holds the helper VCE near Q1's
-xqh1 helper_collector helper_base reference_base vss npn13G2 Nx=3   ; helper, 120 uA
+xrhc vdd helper_collector vss rppd w=1u l=17.63u b=0   ; 4.6 kohm, holds the helper VCE near Q1's
+xqh1 helper_collector helper_base reference_base vss npn13G2 Nx=3   ; helper, 145 uA
 xqh2 helper_collector helper_base reference_base vss npn13G2 Nx=3
 xqh3 helper_collector helper_base reference_base vss npn13G2 Nx=3
 xqh4 helper_collector helper_base reference_base vss npn13G2 Nx=3
@@ -191,7 +191,7 @@ xqh5 helper_collector helper_base reference_base vss npn13G2 Nx=3
 xqh6 helper_collector helper_base reference_base vss npn13G2 Nx=3
 xqh7 helper_collector helper_base reference_base vss npn13G2 Nx=3
 xqh8 helper_collector helper_base reference_base vss npn13G2 Nx=3
-xre1r reference_base vss vss rppd w=2.4u l=60.93u b=0   ; 6.6 kohm, 14 R_E1
+xre1r reference_base vss vss rppd w=2.4u l=50.27u b=0   ; 5.5 kohm, 14 R_E1
 * The reference base sits VT ln 7 above VBE2, and xminject takes that PTAT part back
 * off xre1r, so the helper current follows VBE2 / R_E1 as I1 does at every temperature.
 xminject reference_base pbias vdd vdd sg13_hv_pmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u   ; 7.6 uA, VT ln 7 across xre1r
@@ -203,7 +203,7 @@ xqr5 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr6 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr7 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr8 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
-xroffset reference_emitter vss vss rppd w=2u l=25.05u b=0   ; 3.2 kohm, 133 mV at 40 uA
+xroffset reference_emitter vss vss rppd w=2u l=25.01u b=0   ; 3.2 kohm, 133 mV at 40 uA
 
 * CASCODE BASE SINK
 * The copies below have 2 um long fingers, which carry 6 % more than the 4 um ones,

@@ -17,7 +17,9 @@ xmsink e4 nbuf vss vss sg13_hv_nmos w=215u l=1u ng=43 as=40.85p ad=36.55p ps=255
 * OUTPUT
 * The series resistor brings the follower's low output impedance near 50 ohm, so
 * S22 is about -10 dB or better instead of -5 dB, at a cost of about 3 dB of gain.
-xrout e4 out vss rsil w=4u l=15.6u b=0    ; 28 ohm
+* It is an rppd because an rsil here, 19 ohm at ff_cold and 38 ohm at ss_hot, widened
+* the gain's spread over the corners by about 1 dB.
+xrout e4 out vss rppd w=10u l=0.81u b=0   ; 28 ohm
 xco out rfout cap_cmim w=36.5u l=36.5u    ; 2 pF
 
 * WIRE LOADS

@@ -1,12 +1,12 @@
 .subckt darlington b1 e1 b2x e2 c2 vdd vss
 
 * Q1 FOLLOWER
-* Q1's own base-emitter capacitance, about 0.2 pF at 1.7 mA, sets Lg near 4 nH. A
+* Q1's own base-emitter capacitance, about 0.2 pF at 2 mA, sets Lg near 4 nH. A
 * capacitor across it would lower Lg, but it lowers Q1's current gain as well, and at
 * ss_hot that costs more noise than the loss of the larger coil saves. The large emitter
 * area keeps the base resistance noise low. The collector has its own decoupled node,
 * since VDD less two VBE would exceed the npn13G2 breakdown.
-xq1_1 vc1 b1 e1 vss npn13G2 Nx=6         ; eight units share 1.7 mA
+xq1_1 vc1 b1 e1 vss npn13G2 Nx=6         ; eight units share 2 mA
 xq1_2 vc1 b1 e1 vss npn13G2 Nx=6
 xq1_3 vc1 b1 e1 vss npn13G2 Nx=6
 xq1_4 vc1 b1 e1 vss npn13G2 Nx=6
@@ -14,8 +14,8 @@ xq1_5 vc1 b1 e1 vss npn13G2 Nx=6
 xq1_6 vc1 b1 e1 vss npn13G2 Nx=6
 xq1_7 vc1 b1 e1 vss npn13G2 Nx=6
 xq1_8 vc1 b1 e1 vss npn13G2 Nx=6
-xre1 e1 vss vss rppd w=2.4u l=4.1u b=0   ; 470 ohm, sets I1 from VBE2
-xrc1 vdd vc1 vss rppd w=2u l=2.88u b=0   ; 390 ohm, holds Q1's VCE near 1 V
+xre1 e1 vss vss rppd w=2.4u l=3.34u b=0  ; 390 ohm, 2 mA from VBE2, enough for Q1's noise at ss_hot
+xrc1 vdd vc1 vss rppd w=2u l=2.28u b=0   ; 330 ohm, holds Q1's VCE near 1 V
 xcvc1 vc1 vss cap_cmim w=45u l=45u       ; 3 pF, 10 ohm at 5.5 GHz
 
 * Q2 GAIN DEVICE

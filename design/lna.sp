@@ -32,17 +32,17 @@ cwire_nbuf nbuf vss {c_nbuf}
 * the Lt branch turns capacitive and Q1's current gain makes it negative. Placed in the
 * Lt branch the damping costs more: a series resistor at Q2's base adds to Q1's emitter
 * load and its noise, and a resistor across Lt does nothing where Lt is near a short.
-xrin rfin vss vss rppd w=1u l=7.53u b=0   ; 2 kohm
-xcb rfin a cap_cmim w=50u l=50u           ; 3.75 pF, a small reactance beside Lg
-xlg a lg_end coil l=4.25n                 ; cancels Q1's input capacitance
-xlt lt_start lt_end coil l=1.48n          ; excess over Q2's resonance gives the real part
+xrin rfin vss vss rppd w=1u l=8.63u b=0   ; 2.3 kohm
+xcb rfin a cap_cmim w=70u l=70u           ; 7.4 pF, a small reactance beside Lg
+xlg a lg_end coil l=4.07n                 ; cancels Q1's input capacitance
+xlt lt_start lt_end coil l=1.39n          ; excess over Q2's resonance gives the real part
 
 * LOAD
 * Rd is an rsil, whose rise with temperature and at the slow corner offsets part of the
 * pair's loss of current gain there. It damps the load to a loaded Q near 1.
-xld vdd load coil l=1.79n
-xrd vdd load vss rsil w=4u l=27.9u b=0    ; 50 ohm, sets S21 near 19 dB
-xcload load vss cap_cmim w=7.8u l=7.8u    ; 90 fF, with Ld puts the load's peak near 7 GHz
+xld vdd load coil l=1.6n
+xrd vdd load vss rsil w=4u l=22.32u b=0   ; 40 ohm, sets S21 near 17.5 dB
+xcload load vss cap_cmim w=9u l=9u        ; 0.12 pF, with Ld puts the load's peak near 7 GHz
 
 xbuffer load rfout nbuf vdd vss buffer
 xtest tone rfin det_a test vss test_path

@@ -50,16 +50,16 @@ PAIR = {
     "cx2": 15.5,
     "cvc1": 45.0,
     "cdec": 45.0,
-    "re1": (2.4, 4.1),  # rppd w, l
-    "rc1": (2.0, 2.88),
+    "re1": (2.4, 3.34),  # rppd w, l
+    "rc1": (2.0, 2.28),
     "rcb": (1.0, 10.35),
     "rb2": (10.0, 0.5),  # rsil w, l
     "rdec": (4.0, 2.0),
 }
 REPLICA = {
-    "rhc": (1.0, 21.92),
-    "roffset": (2.0, 25.05),
-    "re1r": (2.4, 60.93),
+    "rhc": (1.0, 17.63),
+    "roffset": (2.0, 25.01),
+    "re1r": (2.4, 50.27),
     "helper": 3,  # npn13G2 Nx of the eight helper units
     "rfeed": (0.5, 20.0),  # xrfeed and xrhb1 to xrhb13
     "rhb_last": 9.0,  # xrhb14
@@ -858,7 +858,6 @@ def bias(layout, labelled=True):
     rx = 104.0
     rhc = rppd_bar(cell, REPLICA["rhc"][0], REPLICA["rhc"][1], rx, 3.0)
     roffset = rppd_bar(cell, REPLICA["roffset"][0], REPLICA["roffset"][1], rx + 2.5, 3.0)
-    re1r = rppd_bar(cell, REPLICA["re1r"][0], REPLICA["re1r"][1], rx + 6.0, 3.0)
     feed_w, feed_l = REPLICA["rfeed"]
     string_x = rx + 11.0
     bars = [rppd_bar(cell, feed_w, feed_l, string_x + 1.5 * k, 3.0) for k in range(14)]
@@ -876,6 +875,12 @@ def bias(layout, labelled=True):
     ties = [substrate_tie(cell, column + device.bbox.right + 0.15, bottom, top, bridge=column + device.bbox.right)
             for column, device in ((xh, helper), (xr, npn))]
     replica_right = xr + 4.5
+
+    # The reference base line leaves xre1r's top end over the helper's base strap, so a
+    # short xre1r is lifted until that end clears the strap.
+    re1r_device = Device(layout, "rppd", w=f"{REPLICA['re1r'][0]}u", l=f"{REPLICA['re1r'][1]}u", b=0)
+    re1r_y = max(3.0, snap(top - 2.0 - re1r_device.terminals["2"][1].bottom))
+    re1r = cell.place(re1r_device, rx + 6.0, re1r_y)
     top_pin = re1r["2"][1]
 
     cell.wire("reference_base", "Metal3", box(xh + he[0], bottom, xh + he[1], top_pin.top))

@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+from pathlib import Path
 
 from lna_measure import FREQ_TOL, MeasureError, main, read_text
 
@@ -12,6 +13,8 @@ TOP = 8
 SUM_TOL = 0.01
 PREFIX = "onoise_"
 TOTALS = ("frequency", "inoise_spectrum", "onoise_spectrum")
+CELLS = "cells.spice"
+EXTRACTED = re.compile(r"x\d+$")
 
 
 def read_print(path):
@@ -62,15 +65,57 @@ def device_totals(values, path="the table"):
     return totals
 
 
-def group_of(device):
+def extracted_devices(path):
+    """Devices of an extracted cell in signoff's cells.spice, by lowercase instance name.
+
+    Magic only numbers the instances, so each is named by its model and the nets of
+    its terminals, the last (bulk or substrate) left out: X334 xpair_vc1 b1 e1 vss
+    npn13g2 becomes npn13g2.xpair_vc1.b1.e1, and repeated instances share that name.
+    """
+    devices = {}
+    inside = False
+    for line in read_text(path).splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = True
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and EXTRACTED.match(words[0]):
+            terms = [word for word in words[1:] if "=" not in word]
+            if len(terms) < 3:
+                raise MeasureError(f"{path}: instance {words[0]} has no model and nets: {line.strip()!r}")
+            model, nets = terms[-1], terms[:-1]
+            if len(nets) > 2:
+                nets = nets[:-1]
+            name = ".".join([model, *nets])
+            if devices.get(words[0], name) != name:
+                raise MeasureError(f"{path}: {words[0]} stands for two devices, {devices[words[0]]} and {name}")
+            devices[words[0]] = name
+    return devices
+
+
+def group_of(device, extracted=None):
     """The instance that holds a device, with the index of repeated instances dropped.
 
     q.xlna.xcore.xpair.xq1_3.qnpn13g2 -> core.pair.q1 and r.xlna.xlg.r1 -> lg. A device
-    of the testbench itself keeps its own name.
+    of the testbench itself keeps its own name. A device of an extracted cell, whose
+    instance is only numbered, takes its name from extracted (see extracted_devices).
     """
     path = device.split(".")
     if len(path) > 1 and len(path[0]) == 1:
         path = path[1:]
+    numbered = [i for i, part in enumerate(path) if EXTRACTED.match(part)]
+    if numbered:
+        first = numbered[0]
+        name = path[first]
+        if extracted is None or name not in extracted:
+            raise MeasureError(f"{device} belongs to an extracted cell whose netlist does not list {name}")
+        path = path[:first]
+        if path and path[0] == "xlna":
+            path = path[1:]
+        return ".".join([part[1:] if part.startswith("x") else part for part in path] + [extracted[name]])
     instances = [i for i, part in enumerate(path) if part.startswith("x")]
     if not instances:
         return device
@@ -81,7 +126,7 @@ def group_of(device):
     return ".".join(part[1:] if part.startswith("x") else part for part in path)
 
 
-def shares(values, path="the table"):
+def shares(values, path="the table", extracted=None):
     table = {}
     for name, value in values:
         if name in TOTALS:
@@ -109,7 +154,7 @@ def shares(values, path="the table"):
     reference = 4 * BOLTZMANN * T0 * RS
     groups = {}
     for device, value in totals.items():
-        group = group_of(device)
+        group = group_of(device, extracted)
         groups[group] = groups.get(group, 0.0) + value**2 / gain_squared / reference
     return inoise**2 / reference, groups
 
@@ -118,8 +163,8 @@ def figure_name(group):
     return "share_" + re.sub(r"\W", "_", group)
 
 
-def figures(values, path="the table", top=TOP):
-    f_minus_1, groups = shares(values, path)
+def figures(values, path="the table", top=TOP, extracted=None):
+    f_minus_1, groups = shares(values, path, extracted)
     ranked = sorted(groups.items(), key=lambda item: item[1], reverse=True)
     result = {"f_minus_1": f_minus_1, "nf_5g5_db": 10 * math.log10(1 + f_minus_1)}
     for group, share in ranked[:top]:
@@ -129,7 +174,10 @@ def figures(values, path="the table", top=TOP):
 
 
 def measure(path):
-    return figures(read_print(path), path)
+    """Figures of a noise_share.txt. The cells.spice beside it names the devices of an extracted cell."""
+    cells = Path(path).parent / CELLS
+    extracted = extracted_devices(cells) if cells.exists() else None
+    return figures(read_print(path), path, extracted=extracted)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from lna_measure import FREQ_TOL, MeasureError, band_mask, main, read_text
 Z0 = 50.0
 BAND = (5.15e9, 5.85e9)
 STABILITY_BAND = (0.1e9, 20e9)
+BELOW_BAND = (0.1e9, 5.1e9)
 DESIGN_TOP = 60e9
 SPOT = 5.5e9
 
@@ -46,6 +47,15 @@ def rollett(s11, s21, s12, s22):
     return k, delta
 
 
+def input_resistance(s11):
+    """Re Zin against a 50 ohm port, negative exactly where abs(S11) exceeds 1."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        rin = Z0 * (1 - np.abs(s11) ** 2) / np.abs(1 - s11) ** 2
+    if np.any(np.isnan(rin)):
+        raise MeasureError("S11 is exactly 1, so the input resistance is undefined")
+    return rin
+
+
 def figures(freq, s):
     """Figures from frequencies in Hz and S of shape (points, 2, 2), port 1 = RFIN."""
     if not np.all(np.isfinite(s)):
@@ -54,6 +64,7 @@ def figures(freq, s):
     band = band_mask(freq, *BAND)
     stable = band_mask(freq, *STABILITY_BAND)
     design = band_mask(freq, freq[0], DESIGN_TOP)
+    below = band_mask(freq, *BELOW_BAND)
     spot = np.argmin(np.abs(freq - SPOT))
     if abs(freq[spot] - SPOT) > FREQ_TOL:
         raise MeasureError(f"the sweep has no point within {FREQ_TOL:g} Hz of {SPOT:g} Hz")
@@ -67,6 +78,7 @@ def figures(freq, s):
         "s21_5g5_db": db(s21[spot]),
         "k_min_60g": k.min(),
         "s22_max_db": db(s22[band]).max(),
+        "rin_min_ohm": input_resistance(s11[below]).min(),
     }
 
 

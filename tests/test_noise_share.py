@@ -87,6 +87,65 @@ def test_group_of_device(device, group):
     assert group_of(device) == group
 
 
+# EXTRACTED CELL
+
+CELLS = """* lna_core, extracted by Magic
+.subckt lna_core b1 e1 b2x e2 vdd vss
+X7 xpair_vc1 b1 e1 vss npn13g2 nx=6
+X12 xpair_vc1 b1 e1 vss npn13g2 nx=6
+X3 c2 xpair_b2 e2 vss npn13g2 nx=5
+X9 vss e1 vss rppd l=4.1u w=2.4u b=0
+X4 xpair_b2 e2 cap_cmim l=15.5u w=15.5u
+Cw0 b1 e1 8.29e-15
+.ends lna_core
+
+* buffer
+.subckt buffer col rfout nbuf vdd vss
+xq4_1 vdd b4 e4 vss npn13G2 nx=4
+.ends buffer
+"""
+
+EXTRACTED = {
+    "q.xlna.xcore.x7.qnpn13g2": 0.15,
+    "q.xlna.xcore.x12.qnpn13g2": 0.05,
+    "q.xlna.xcore.x3.qnpn13g2": 0.1,
+    "n.xlna.xcore.x9.nr1": 0.02,
+    "r.xlna.xperiphery.xlg.r1": 0.3,
+}
+
+
+def test_extracted_devices_named_by_model_and_nets(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    got = measure(write(tmp_path, table(EXTRACTED)))
+    assert got["share_core_npn13g2_xpair_vc1_b1_e1"] == pytest.approx(0.2, rel=1e-9)
+    assert got["share_core_npn13g2_c2_xpair_b2_e2"] == pytest.approx(0.1, rel=1e-9)
+    assert got["share_core_rppd_vss_e1"] == pytest.approx(0.02, rel=1e-9)
+    assert got["share_periphery_lg"] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_extracted_device_without_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="extracted cell whose netlist does not list x7"):
+        measure(write(tmp_path, table(EXTRACTED)))
+
+
+def test_extracted_device_missing_from_netlist_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS.replace("X12 ", "X13 "))
+    with pytest.raises(MeasureError, match="does not list x12"):
+        measure(write(tmp_path, table(EXTRACTED)))
+
+
+def test_extracted_name_given_twice_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS + ".subckt other a b\nX7 a b vss rppd l=1u w=1u\n.ends other\n")
+    with pytest.raises(MeasureError, match="x7 stands for two devices"):
+        measure(write(tmp_path, table(EXTRACTED)))
+
+
+def test_extracted_instance_without_nets_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS.replace("X9 vss e1 vss rppd", "X9 rppd"))
+    with pytest.raises(MeasureError, match="x9 has no model and nets"):
+        measure(write(tmp_path, table(EXTRACTED)))
+
+
 # BAD INPUT
 
 @pytest.mark.parametrize(

@@ -50,6 +50,7 @@ def test_attenuator_figures(tmp_path):
     assert got["s21_5g5_db"] == pytest.approx(db(4 / 11), abs=1e-9)
     assert got["k_min_60g"] == pytest.approx(3.0, abs=1e-9)
     assert got["s22_max_db"] == pytest.approx(db(1 / 11), abs=1e-9)
+    assert got["rin_min_ohm"] == pytest.approx(100 + 100 / 3, abs=1e-9)
 
 
 def test_amplifier_figures(tmp_path):
@@ -59,6 +60,7 @@ def test_amplifier_figures(tmp_path):
     assert got["s22_max_db"] == pytest.approx(db(0.2), abs=1e-9)
     assert got["k_min"] == pytest.approx(1.8, abs=1e-9)
     assert got["delta_max"] == pytest.approx(0.1, abs=1e-9)
+    assert got["rin_min_ohm"] == pytest.approx(150.0, abs=1e-9)
 
 
 def test_unstable_two_port_gives_negative_k():
@@ -139,6 +141,21 @@ def test_k_up_to_60_ghz(order):
     assert got["k_min"] == pytest.approx(1.8, abs=1e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_resistance_least_below_band(order):
+    # S11 = -1.2 gives 50 (1 - 1.44) / 2.2^2 = -4.545 ohm, S11 = 3 gives 50 (1 - 9) / 4 = -100 ohm,
+    # S11 = 0.2j gives 50 0.96 / 1.04 = 46.15 ohm
+    s = sweep_of(AMPLIFIER)
+    places = [at(0.1), at(5.1)][::order]
+    s[places[0], 0, 0], s[places[1], 0, 0] = -1.2, 0.2j
+    for outside in (at(0.05), at(5.15), at(5.5)):
+        s[outside, 0, 0] = 3.0
+    got = figures(SWEEP, s)
+    assert got["rin_min_ohm"] == pytest.approx(-4.545454545, abs=1e-6)
+    s[places[0], 0, 0] = 0.2j
+    assert figures(SWEEP, s)["rin_min_ohm"] == pytest.approx(50 * 0.96 / 1.04, abs=1e-9)
+
+
 def test_spot_gain_is_the_5g5_point():
     s = sweep_of(AMPLIFIER)
     s[at(5.45), 1, 0], s[at(5.5), 1, 0], s[at(5.55), 1, 0] = 3.0, 5.0, 2.0
@@ -212,7 +229,8 @@ def test_cli_prints_every_figure(tmp_path, cli, figures_of):
     run = cli("sparams", signoff_dir=tmp_path)
     assert run.returncode == 0, run.stderr
     got = figures_of(run.stdout)
-    assert list(got) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s21_5g5_db", "k_min_60g", "s22_max_db"]
+    assert list(got) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s21_5g5_db", "k_min_60g", "s22_max_db",
+                         "rin_min_ohm"]
     assert got["k_min"] == pytest.approx(3.0, abs=1e-9)
 
 
