@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before any design work, and again after a
-second reading of the plan against the specification. Each finding below was worked
-as a concrete case at its worst corner, by hand from the kit's model parameters and
-not by simulation, so the figures in the failing cases are estimates. The table gives the fix that went into the
-design and the test or run that now covers it. Where a run is still pending, the
-row is on the pending list that CI prints.
+The plan of the amplifier was reviewed before any design work, again after a
+second reading of the plan against the specification, and once more on the first
+circuit at the corners. The findings of the first two readings were worked as
+concrete cases at their worst corner, by hand from the kit's model parameters and
+not by simulation, so the figures in those failing cases are estimates. Each table
+gives the fix that went into the design and the test or run that now covers it.
+Where a target is still missed, the row is on the pending list that CI prints.
 
 Findings on the plan
 --------------------
@@ -127,7 +128,164 @@ Second reading
      - serious
      - The drawn core gets a configuration of kind analog whose benches place the
        extracted core in the whole amplifier.
-     - pending until the core is drawn
+     - every row of the lna configuration, which simulates lna_core from its
+       extracted layout, and the lna_core configuration (kind analog) for DRC and
+       LVS
+
+The first circuit at the corners
+--------------------------------
+
+These findings came from runs of the first circuit's benches at the five corners
+and a two-tone transient, and from hand arithmetic. The fixes are given as built.
+Their figures are from ``signoff sim`` runs of 2026-12-24 on the final design, with
+lna_core simulated from its extracted layout and the buffer and test path from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 15
+     - Fast corners, 5.5 GHz. The input resonance leaves the band. At ff_cold Zin is
+       68.6 - j68.7 ohm and S11 -3.9 dB, at ss_hot Zin is 67.1 + j15 ohm, and at tt
+       the band edge is only 1.2 dB inside the limit.
+     - serious
+     - Q1 is eight npn13G2 of Nx=6, whose own junction sets Lg at 4.07 nH, with Lt
+       1.39 nH, Cb 7.4 pF and a 2.3 kohm rppd shunt at RFIN. S11 is -17.3 dB at tt
+       and -10.25 dB at worst (ff_cold). The target of 3 nH for Lg is not met and is
+       on the pending list. At 3 nH the noise figure at ss_hot stayed at 3.7 dB or
+       more in earlier tuning runs, because a smaller Lg needs more input
+       capacitance at Q1, and at that density Q1 loses current gain at ss_hot.
+     - ``input_match`` row on the extracted core at every corner
+   * - 16
+     - ss_hot. The noise figure reaches 4.99 dB although I2 is 4.21 mA there,
+       close to the 4.30 mA at tt, so the pending reason that blamed the bias was
+       wrong. Lg of 4.9 nH at Q = 10 puts 17 ohm in series with the source, about
+       0.34 of F - 1 at 290 K.
+     - serious
+     - Q1 runs at 2 mA (R_E1 rppd 390 ohm), and Lg is 4.07 nH. The noise figure,
+       most in band, is 2.14 dB at tt, 1.89 dB at ss_cold, 3.17 dB at ss_hot,
+       1.44 dB at ff_cold and 2.27 dB at ff_hot. The stretch figure of 3.0 dB is
+       judged at tt, where it is met. Of the five corners only ss_hot is above it.
+     - ``noise_figure`` and ``noise_figure_stretch`` rows, shares of F - 1 at tt
+       and ss_hot in Noise contributions
+   * - 17
+     - ss_cold, 3.1 GHz. Zin is -2.6 - j233 ohm, abs(S11) is 1.005 and K is -195.
+       The 910 ohm shunt at RFIN damps the input at tt only, for about 0.06 of
+       F - 1.
+     - serious
+     - The damping stays at RFIN, as a 2.3 kohm rppd shunt. A resistor in the Lt
+       branch adds to Q1's emitter load and its noise, and one across Lt does
+       nothing where Lt is near a short. The input resistance from 0.1 to 5.1 GHz
+       stays positive at every corner, with its least value of 3.1 ohm at ss_hot
+       (7.3 ohm at tt). K is 950 or more (least at ss_hot), and abs(delta) is
+       0.940 or less.
+     - ``stability_k`` and ``stability_delta`` rows on the extracted core, input
+       resistance below the band printed by the sp bench (``rin_min_ohm``) at
+       every corner
+   * - 18
+     - S21, least in band, spreads 9.5 dB, from 14.2 dB (ss_hot, I2 4.21 mA) to
+       23.7 dB (ff_cold, I2 3.89 mA), so the bias is not its only cause. I2 itself
+       runs from 2.72 to 6.37 mA.
+     - serious
+     - The bias replicates the feed drop, scaled by the current ratio. The helper
+       (8 x Nx=3) runs at I1/14, the reference (8 x Nx=1) at 40 uA, and a PTAT
+       offset across xroffset takes back their lower density. I2 is 4.00 mA at tt
+       and runs from 2.71 (ss_cold) to 5.57 mA (ff_hot). I2 per reference current
+       is 394 at tt and stays within -5.9 % (ss_hot) and +5.2 % (ff_hot) of it,
+       inside the 10 % target.
+       The load is Ld 1.6 nH with a 40 ohm rsil Rd, whose rise with temperature
+       and at the slow corner offsets part of the pair's loss there. An rppd Rd
+       of the same value gave 6.5 dB of spread and 12.7 dB at ss_hot. S21 is
+       17.91 dB at tt, 14.97 dB at ss_cold and ss_hot, 20.01 dB at ff_cold and
+       20.73 dB at ff_hot. The spread of 5.76 dB misses the 5 dB target and is on
+       the pending list.
+     - ``gain`` row on the extracted core, ``function`` row (15.97 dB at ss_cold
+       to 21.59 dB at ff_hot, 18.94 dB at tt), I2 and the reference current
+       printed by the idle bench at every corner
+   * - 19
+     - Two tones at 5.45 and 5.55 GHz, -41 dBm each. IIP3 is -18.8 dBm at tt and
+       -22.6 dBm at ff_cold, and at -31 dBm a tone compresses ff_cold by 2.3 dB,
+       because 20 dB of gain sits ahead of a 2 mA follower.
+     - serious
+     - S21 at tt came down from 19.4 to 17.9 dB with the heavier load damping,
+       and the follower stays at 2 mA. IIP3 at tt is -13.5 dBm (from the lower
+       IM3 product, -12.2 dBm from the upper), short of the -10 dBm target, and
+       the row is on the pending list.
+     - own ``iip3_two_tone`` stretch row at tt (two_tone bench, 50 ohm source and
+       load, no trnoise). The model's ``iip3_stretch`` row follows with the chain
+       model.
+   * - 20
+     - sp bench, 20 mismatch samples at tt and 85 C. Two samples stop in the
+       operating point with "timestep too small", and so do samples at ss_hot and
+       2.75 V.
+     - serious
+     - Every mismatch sample is run at -40 C and at 85 C in a recorded run.
+     - the recorded run in Crossings, section "Mismatch at the temperature ends"
+   * - 21
+     - With EN low, the detector base dividers still draw about 50 uA from VDD.
+     - minor
+     - A NAND of TEST and EN holds the detector sink gate (ndet) low unless both
+       are high, and a foot switch on that gate opens each divider. The standby
+       current is 0.034 uA at tt and 0.047 uA at ff_hot.
+     - own ``standby_current`` row, 1 uA or less at 2.75 V and every corner with
+       TEST low and high (standby bench, EN low, mean of the last 5 us of 40 us)
+   * - 22
+     - S22 is -3.3 to -4.4 dB at every corner.
+     - minor
+     - A 28 ohm rppd sits in series with the follower output. S22 is -11.7 dB at
+       worst (ff_cold) and -14.8 dB at best.
+     - sp bench, printed as a design figure
+   * - 23
+     - tt. A replica at Q2's density needs eight units of about 0.86 mA and a
+       helper of up to 2.85 mA, which takes the supply power to 23.4 to 27.7 mW,
+       above the 22 mW limit.
+     - serious
+     - The replica runs at lower density, as in finding 18, and its offset is
+       ratioed to the PTAT loop resistor. Supply power at tt is 21.47 mW, with the
+       replica and helper current included.
+     - ``power`` and ``gain_mismatch`` rows
+   * - 24
+     - The routes between the core and the coils, Cb and the buffer are modelled
+       nowhere. About 100 um on e2 adds about 0.1 nH and costs Q2 about 2.1 dB of
+       current gain, and each 0.1 nH on Lt adds about 10 ohm to the input
+       resistance. Removing the core's wire loads would also drop the estimates of
+       the routes to the buffer and Cb.
+     - serious
+     - design/lna.sp gives each route from the core to Lg, Lt, e2's ground, Cb and
+       the load and buffer an estimated series L and R and a shunt C from the
+       floorplan. Only the wire loads that extraction covers were removed from the
+       core. The e2 route is 50 um, 0.05 nH.
+     - ``gain``, ``input_match`` and ``noise_figure`` rows on the extracted core
+   * - 25
+     - A patch that narrows the start-up release device in design/bias.sp leaves
+       the drawn GDS alone, so the extracted core and t95 do not move and the
+       fault cannot fail.
+     - serious
+     - The circuit fault drops a zero from Cb's size in design/lna.sp (7 um instead
+       of 70 um), which stays schematic. The layout fault leaves out the via from
+       the helper emitters to the reference base in layout/lna_core.py.
+     - both ``[[fault]]`` entries in CI, the first caught by the ``gain`` row on the
+       sp bench and the second by LVS
+   * - 26
+     - The bias_dc bench instantiated the bias and Darlington blocks directly, so
+       its I2 never came from the extracted core.
+     - minor
+     - bias_dc is gone. The idle bench, which instantiates the extracted core,
+       prints I2, the reference current and the drops.
+     - idle bench
+   * - 27
+     - The vce_max probes read a replica net that a new replica may remove, and
+       the idle bench would then stop.
+     - minor
+     - The probes follow the replica's nets, which are labelled in the core's top
+       cell.
+     - ``vce_max`` row
 
 Changes to the architecture
 ---------------------------
