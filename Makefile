@@ -58,14 +58,14 @@ sim:
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI.
 CROSSINGS := ss_cold ff_hot_low ss_passives_bcs_cold ss_passives_bcs_hot ff_passives_wcs_cold ff_passives_wcs_hot
-CROSSING_BENCHES := sp noise idle startup startup_enable tran detector_law testmode testmode_tone_off
+CROSSING_BENCHES := sp noise idle standby startup startup_enable tran detector_law testmode testmode_tone_off
+CROSSING_JOBS ?= 3
 crossings: deps
 	@mkdir -p build/crossings; log=build/crossings/crossings.log; : > $$log; status=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench at $$corner" | tee -a $$log; \
-	    $(SIGNOFF) sim crossings/lna_crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a $$log || status=1; \
-	  done; \
+	corners=$$(echo $(CROSSINGS) | tr ' ' ','); \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corners" | tee -a $$log; \
+	  $(SIGNOFF) sim -j $(CROSSING_JOBS) crossings/lna_crossings.toml $$bench --corner $$corners --samples 0 2>&1 | tee -a $$log || status=1; \
 	done; \
 	grep -E '^row .*(missed|not measured)' $$log || echo "no row missed at the crossings"; \
 	echo "log in $$log"; exit $$status

@@ -213,10 +213,10 @@ schematic.
        -22.6 dBm at ff_cold, and at -31 dBm a tone compresses ff_cold by 2.3 dB,
        because 20 dB of gain sits ahead of a 2 mA follower.
      - serious
-     - S21 at tt came down from 19.4 to 17.9 dB with the heavier load damping,
-       and the follower stays at 2 mA. IIP3 at tt is -13.5 dBm (from the lower
-       IM3 product, -12.2 dBm from the upper), short of the -10 dBm target, and
-       the row is on the pending list.
+     - S21 at tt is 17.9 dB with the heavier load damping. IIP3 at tt is
+       -13.5 dBm (from the lower IM3 product, -12.2 dBm from the upper), short of
+       the -10 dBm target, and the stretch row is on the pending list. The runs do
+       not yet separate the stage that sets it.
      - own ``iip3_two_tone`` stretch row at tt (two_tone bench, 50 ohm source and
        load, no trnoise). The model's ``iip3_stretch`` row follows with the chain
        model.
@@ -285,7 +285,7 @@ schematic.
      - minor
      - The probes follow the replica's nets, which are labelled in the core's top
        cell.
-     - ``vce_max`` row
+     - ``cascode_vce`` row (idle bench)
 
 Changes to the architecture
 ---------------------------

@@ -159,6 +159,121 @@ Each detector's base divider hung from VDD to VSS, so the two drew about 50 uA
 with EN low.
 
 Fix: an NMOS switch at the foot of each divider takes its gate from ndet, which
-the bias block grounds unless TEST and EN are both high. The supply current with
-EN low is 0.08 to 0.52 uA at 2.75 V over the five corners (`signoff sim` of
-startup_enable), with TEST low or high.
+the bias block grounds unless TEST and EN are both high.
+
+Standby current read before it settled
+--------------------------------------
+
+The first reading of the EN-low supply current came at the end of the
+startup_enable bench, 0.08 to 0.52 uA at 2.75 V over the five corners. The
+detector hold capacitors were still discharging then, so the figure depended on
+the bench's length more than on the circuit.
+
+Fix: an own standby bench holds EN low for 40 us and averages the supply current
+over the last 5 us, with TEST low and high. It reads 0.034 to 0.047 uA at tt and
+ff_hot (`signoff sim` of standby on 2026-12-24, extracted core).
+
+Input network, gain and linearity
+=================================
+
+The notes below were met while the input network, the load and the output were
+reworked for the corners. Unless a note says otherwise, its figures come from
+`signoff sim` runs of the sp, noise and two_tone benches with lna_core simulated
+from its extracted layout and the buffer and test path from the schematic.
+
+Lg of 3 nH or less
+------------------
+
+Q1's own base-emitter capacitance, about 0.2 pF at 2 mA, resonates with about
+4 nH at 5.5 GHz. A smaller Lg needs more capacitance at Q1's input, and every way
+of adding it lowers Q1's current gain, which the slow hot corner cannot spare.
+
+* First attempt: a cap_cmim across Q1's base-emitter junction brought Lg to 3 nH,
+  but the noise figure at ss_hot was 3.7 dB or more in the tuning runs of the
+  first rework, above the 3.5 dB limit.
+* Second attempt: no capacitor, Q1 as eight npn13G2 with Nx=6 at 1.7 mA, Lg 4.25 nH.
+  The noise figure at ss_hot was 3.49 dB, with almost no margin.
+* Third attempt: Q1 at 2 mA (R_E1 390 ohm), Lg 4.07 nH, Lt 1.39 nH and Cb 7.4 pF
+  retuned. The noise figure at ss_hot is 3.17 dB, and S11 is -10.25 dB or better at
+  every corner.
+
+The third attempt is the design. The Lg target stays on the pending list with
+4.07 nH as its best figure.
+
+Gain spread over the corners
+----------------------------
+
+S21 least in band spreads from ss_hot to ff_hot, both at 85 C, so the process
+corner and not the temperature sets most of it. The idle bench at the same
+corners puts I2 at 4.08 mA (ss_hot) and 5.57 mA (ff_hot), about 2.7 dB of the gap.
+The HBT corner gives the rest, and the runs do not yet separate its parameters.
+
+* First attempt: Rd as an rsil, whose rise at the slow corner and with temperature
+  offsets part of the pair's loss. The spread was 6.76 dB (14.56 to 21.32 dB).
+* Second attempt: I1 at 2 mA, the output resistor as an rppd instead of an rsil
+  (19 ohm at ff_cold and 38 ohm at ss_hot as an rsil, which widened the spread by
+  about 1 dB), and the input retuned. The spread is 5.76 dB (14.97 to 20.73 dB).
+* Third attempt: Rd as an rppd of the same 40 ohm, so that the load tracks the
+  loop resistor that sets I2. S21 fell to 12.71 dB at ss_hot and 19.26 dB at ff_hot,
+  a spread of 6.55 dB, because the rsil's rise at the hot slow corner had been
+  doing more than the tracking gives. The rsil was kept.
+
+The spread target of 5 dB stays on the pending list with 5.76 dB as its best
+figure. S21 at tt is 17.9 dB rather than near 16 dB, so that ss_hot keeps about
+2 dB above the 13 dB limit.
+
+Two-tone settling
+-----------------
+
+The first two-tone runs read IM3 products that changed with the length of the
+run. The bias point drifts for several nanoseconds after the tones start, and
+that drift leaked into every bin near the IM3 level.
+
+Fix: the bench drops the first 16 ns and transforms the last 20 ns, which hold
+whole periods of both tones and both products on a 50 MHz grid.
+
+Noise shares of the extracted core
+----------------------------------
+
+The noise_share post script grouped devices by their instance names. In the
+extracted core, Magic only numbers the instances, so every device of the core
+landed in a group of its own and the table named none of them.
+
+Fix: the post script reads the extracted netlist beside the run and names each
+numbered instance by its model and the nets of its terminals, so the eight units
+of Q1 again add into one share. A name it cannot resolve fails the run.
+
+Idle probes through the wrapper
+-------------------------------
+
+Once lna_core was simulated from its layout, the idle bench stopped on probes of
+the core's inner nets. signoff renames those nets for the extracted cell only
+where the cell is instantiated in the deck itself, and the bench reached the core
+through the lna wrapper.
+
+Fix: design/lna.sp splits into lna_periphery and lna_core, and the benches that
+probe the core place both instances themselves.
+
+Layout of the core
+==================
+
+These were found by DRC and LVS of the core configuration while lna_core was
+drawn.
+
+Off-grid vias and small metal pieces
+------------------------------------
+
+Via stacks placed from PCell terminal coordinates fell off the 5 nm grid, and
+the short Metal2 and Metal3 landings between them were below the minimum area.
+
+Fix: every placed coordinate is snapped to the grid, and each landing is padded
+to the minimum area.
+
+Capacitor plates drawn into each other
+--------------------------------------
+
+Two cap_cmim plates placed side by side overlapped, so their top plates merged and
+shorted the RF output to the detector input. LVS reported the merged nets.
+
+Fix: the plates keep the kit's spacing, and Q1's collector decoupling plate
+(cvc1) moves with Q1's width, which it overlapped again once Q1 grew to Nx=6.
