@@ -6,7 +6,7 @@ ven en_drive 0 pwl(0 0 100n {vdd})
 ren en_drive en 1k
 vtest test 0 0
 
-* Lg, Lt, Le and Ld shorted, so the cascode collector current is Q2's.
+* Lg, Lt and Ld shorted and e2 grounded, so the cascode collector current is Q2's.
 vcollector vdd col 0
 rdet_a det_a 0 50
 rdet_b det_b 0 50

@@ -35,6 +35,11 @@ bdie die 0 v=temper
 
 xlna rfin rfout tone vdet_in vdet_out en test vdd 0 lna
 
+* One mismatch sample at 85 C found no operating point with TEST low, as gmin and
+* source stepping both ended in NaN in the self-heating nodes. A 1 Tohm shunt on every
+* node lets it converge and adds at most a few pA to any node.
+.option rshunt=1e12
+
 .control
 sp lin 1 5.5g 5.5g
 let s21_5g5_db = db(s_2_1)

@@ -225,7 +225,10 @@ schematic.
        operating point with "timestep too small", and so do samples at ss_hot and
        2.75 V.
      - serious
-     - Every mismatch sample is run at -40 C and at 85 C in a recorded run.
+     - Both sampled benches (sp and testmode) were run with 20 samples at -40 C
+       and at 85 C. All 40 sp samples converged. One testmode sample at 85 C found
+       no operating point until the testmode bench set a 1 Tohm shunt on every
+       node, after which all 40 converged.
      - the recorded run in Crossings, section "Mismatch at the temperature ends"
    * - 21
      - With EN low, the detector base dividers still draw about 50 uA from VDD.
@@ -300,8 +303,8 @@ worked through the same cases as above.
   impedance is near 50 ohm. At the base of Q1, behind the series resonance of Lg,
   a 10 kohm feed added about 0.4 dB of noise figure in a tuning run with ideal
   passives at tt.
-* A shunt rppd of 910 ohm at RFIN holds the input resistance positive below the
-  band. Without it, the Lt branch turns capacitive near 2 to 3 GHz and Q1's current
+* A shunt rppd at RFIN (910 ohm in the first circuit, 2.3 kohm since the corner
+  rework) holds the input resistance positive below the band. Without it, the Lt branch turns capacitive near 2 to 3 GHz and Q1's current
   gain makes the input resistance negative, so that K went below zero at 3 GHz once
   I2 fell to 3.5 mA. The resistor costs about 0.2 dB of noise figure. Both figures
   are from tuning runs at tt with an ideal bias (see the design failures).
@@ -311,4 +314,6 @@ worked through the same cases as above.
   to 2.6 dB (testmode bench at the five corners, earlier test path). The accept
   window of the DC ratio is 0.022 to 0.046, from the corner extremes of 0.028
   (ss_hot) and 0.038 (ff_cold) plus 20 %, as the testmode bench printed them in the
-  sign-off run of 2026-12-23 that the README tables.
+  sign-off run of the first circuit on 2026-12-23. The final design's ratio stays
+  within 0.029 to 0.039 at the five corners (testmode bench, `signoff sim` of
+  2026-12-24) and within 0.031 to 0.037 at the crossings (Crossings).

@@ -243,6 +243,19 @@ Fix: the post script reads the extracted netlist beside the run and names each
 numbered instance by its model and the nets of its terminals, so the eight units
 of Q1 again add into one share. A name it cannot resolve fails the run.
 
+No operating point for one mismatch sample
+------------------------------------------
+
+In the recorded run of the testmode bench with 20 mismatch samples at -40 and 85 C
+(`signoff sim signoff/lna.toml testmode --corner tt --samples 20 --at temp=-40,85`),
+sample 8 at 85 C found no operating point with TEST low. Gmin stepping, source
+stepping and the transient start all failed, with NaN in the devices' self-heating
+nodes. The same sample converged in the sp bench, and the other 39 converged.
+
+Fix: the testmode bench sets a 1 Tohm shunt on every node (rshunt), which let that
+sample converge in a scratch run of its own netlist. The whole run was then made again
+(see Crossings, "Mismatch at the temperature ends").
+
 Idle probes through the wrapper
 -------------------------------
 

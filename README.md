@@ -15,13 +15,11 @@ tester screen the gain with one CW tone and DC voltmeters.
  RFIN --+------||--+--LLL--+ b1                        |
         |          |       |                      Ld || Rd
       Rin     bias feed   Q1 ---- vc1 (decoupled)      |
-        |                  | e1              COL ------+------ Q4 --Co-- RFOUT
-       VSS        R_E1 ----+--LLL--+ b2               |               |
+        |                  | e1              COL ------+------ Q4 --Rout--Co-- RFOUT
+       VSS        R_E1 ----+--LLL--+ b2               |                   |
                                 Lt |                  Q3 (base VCB)   detector B -> VDET_OUT
                                   Q2 -----------------+
-                                   |
-                                  Le
-                                   |
+                                   | e2 (route to the ground plane)
                                   VSS
 
  TONE --+-- 50 ohm to VSS
@@ -31,19 +29,24 @@ tester screen the gain with one CW tone and DC voltmeters.
 
 | Block | File | Contents |
 |---|---|---|
-| lna | design/lna.sp | top level: coils, DC block, input shunt, load, core, buffer, test path |
-| lna_core | design/lna_core.sp | Darlington pair, cascode, bias and both detectors |
-| darlington | design/darlington.sp | Q1 (8 x Nx=2), Q2 (8 x Nx=5), base-emitter capacitors, R_E1 |
+| lna | design/lna.sp | top level: lna_periphery and lna_core |
+| lna_periphery | design/lna.sp | coils, Cb, RFIN shunt, load, buffer, test path and the routes between them and the core |
+| lna_core | design/lna_core.sp | Darlington pair, cascode, bias and both detectors; drawn by layout/lna_core.py |
+| darlington | design/darlington.sp | Q1 (8 x Nx=6, 2 mA), Q2 (8 x Nx=5, 4 mA), Q2's base-emitter capacitor, R_E1 |
 | cascode | design/cascode.sp | Q3 (8 x Nx=5), base resistor and decoupling |
-| bias | design/bias.sp | PTAT core, start-up, enable, Darlington replica, current sinks |
+| bias | design/bias.sp | PTAT core, start-up, enable, Darlington replica, current sinks, detector switch logic |
 | detector | design/detector.sp | one HBT envelope detector, used twice |
-| buffer | design/buffer.sp | Q4 follower and its sg13_hv_nmos sink |
+| buffer | design/buffer.sp | Q4 follower, its sg13_hv_nmos sink and the 28 ohm output resistor |
 | test_path | design/test_path.sp | TONE termination, attenuator, sg13_hv_nmos switch, divider to detector A |
+| route | design/route.sp | a route outside the core as series L and R with a shunt C |
 | coil | design/coil.sp | lumped L with series R for Q = 10 at 5.5 GHz |
 
-The coils are lumped models and sit outside the core. Resistors are rsil or rppd,
-capacitors are cap_cmim, and every matched device is built from at least eight
-repeated instances.
+The coils are lumped models and sit outside the core. Each route from the core to a
+coil, Cb or the buffer has an estimated L, R and C from the floorplan in
+lna_periphery. lna_core is simulated from its extracted layout in every bench of the
+sign-off configuration, and the blocks outside it from the schematic. Resistors are
+rsil or rppd, capacitors are cap_cmim, and every matched device is built from at
+least eight repeated instances.
 
 ## Pins
 
@@ -57,57 +60,92 @@ repeated instances.
 | TONE | RF in | tester tone, 50 ohm rppd termination to VSS |
 | VDET_IN, VDET_OUT | DC out | detector outputs read by the tester |
 
-## Results at typical
+## Results
 
-The figures below come from one run of `signoff run signoff/lna.toml` on the
-schematic (every block as transistors, no layout), made on 2026-12-23 with the
-design as committed here. The typical column is the tt run at 2.5 V and 27 C. The
-worst column is the worst over the five corners of the sign-off configuration, as
-signoff's `spec/table.md` gives it. Rows marked open or missed are on the pending list
-(`signoff/pending`) with their reasons.
+The figures below come from one run of `signoff run signoff/lna.toml` made on
+2026-12-24 with the design as committed here. lna_core is simulated from its
+extracted layout (Magic, capacitance only) in every bench, and the blocks outside it
+(buffer, test path, coils and routes) from the schematic. signoff therefore reports
+the rows as met on the schematic. The typical column is the tt run at 2.5 V and 27 C.
+The worst column is the worst over the five corners of the sign-off configuration, or
+over the 20 mismatch samples at tt for the mismatch rows. The test-mode rows come from
+the `signoff sim` runs named under the table, made after a node shunt was added to
+the test-mode bench for convergence and the trim was regenerated.
 
-| Figure | Limit | Typical (schematic) | Worst (schematic) | Status |
+| Figure | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| S21, least over 5.15 to 5.85 GHz | at least 13 dB | 19.35 dB | 14.17 dB (ss_hot) | met |
-| S21 at 5.5 GHz | | 20.02 dB | | |
-| S21 over the band, 20 mismatch samples at tt | at least 13 dB | | 17.30 dB | met |
-| noise figure, most over the band | at most 3.5 dB | 3.16 dB | 4.99 dB (ss_hot) | open |
-| noise figure at typical, stretch goal | at most 3.0 dB | 3.16 dB | | missed (stretch) |
-| S11, most over the band | at most -8 dB | -9.24 dB | -3.89 dB (ff_cold) | open |
-| Rollett K, least over 0.1 to 20 GHz | above 1 | 194 | -195 (ss_cold) | open |
-| Rollett abs(delta), most over 0.1 to 20 GHz | below 1 | 0.884 | 0.893 (ss_hot) | met |
-| bias at 95 %, 100 ns supply ramp | at most 2 us | 0.37 us | | met |
-| bias at 95 %, 1 us supply ramp | at most 2 us | 0.96 us | 1.21 us (ss_cold) | met |
-| supply power in normal mode | at most 22 mW | 21.02 mW | | met |
-| cascode VCE at 2.75 V and 85 C | at most 1.5 V | 1.38 V | 1.40 V (ss process) | met |
-| gain of a 5.5 GHz tone at -30 dBm in transient | at least 13 dB | 20.27 dB | 15.26 dB (ss_hot) | met |
-| test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.41 dB (ff_cold) | met |
-| test-mode estimate, 20 mismatch samples at tt | at most 1 dB | | 0.083 dB | met |
+| S21, least over 5.15 to 5.85 GHz | at least 13 dB | 17.91 dB | 14.97 dB (ss_hot) | met |
+| S21 over the band, 20 mismatch samples at tt | at least 13 dB | sigma 0.44 dB | 16.98 dB | met |
+| noise figure, most over the band | at most 3.5 dB | 2.14 dB | 3.17 dB (ss_hot) | met |
+| noise figure at typical, stretch goal | at most 3.0 dB | 2.14 dB | | met (stretch) |
+| S11, most over the band | at most -8 dB | -17.33 dB | -10.25 dB (ff_cold) | met |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 2087 | 950 (ss_hot) | met |
+| Rollett abs(delta), most over 0.1 to 20 GHz | below 1 | 0.938 | 0.940 (ss_hot) | met |
+| bias at 95 %, 100 ns supply ramp | at most 2 us | 0.58 us | | met |
+| bias at 95 %, 1 us supply ramp | at most 2 us | 1.28 us | 1.75 us (ss_cold) | met |
+| supply power in normal mode | at most 22 mW | 21.47 mW | | met |
+| cascode VCE at 2.75 V and 85 C | at most 1.5 V | 1.37 V | 1.39 V (ss process) | met |
+| gain of a 5.5 GHz tone at -30 dBm in transient | at least 13 dB | 18.94 dB | 15.97 dB (ss_cold) | met |
+| test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.28 dB (ss_cold) | met |
+| test-mode estimate, 20 mismatch samples at tt | at most 1 dB | sigma 0.033 dB | 0.119 dB | met |
 | model S21 against the transistors | at most 0.5 dB | not measured | | open, no model yet |
 | IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | not measured | | open, no model yet |
-| largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.40 V | 1.48 V (ff_cold) | met |
-| bias at 95 % after EN rises (own row) | at most 2 us | 0.26 us | 0.40 us (ss_cold) | met |
+| largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.41 V | 1.48 V (ff_cold) | met |
+| bias at 95 % after EN rises (own row) | at most 2 us | 0.52 us | 0.92 us (ss_cold) | met |
+| supply current with EN low at 2.75 V, TEST low and high (own row) | at most 1 uA | 0.034 uA | 0.047 uA (ff_hot) | met |
 | test mode with the tone off rejects the part (own row) | rejected | rejected | every corner rejected | met |
 | test mode accepts a compliant part (own row) | accepted | accepted | every corner accepted | met |
+| IIP3 from a two-tone transient at tt (own row, stretch goal) | at least -10 dBm | -13.52 dBm | | missed (stretch) |
 
-The sign-off verdict of this run is SIGNOFF OPEN, with the rows above marked open
-and the parts not built yet on the pending list.
+The test-mode figures are from `signoff sim signoff/lna.toml testmode --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20` and `signoff sim signoff/lna.toml
+testmode_tone_off --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` of 2026-12-24.
+The first was stopped once the five corners and the 20 samples at tt had finished,
+before the samples at the other corners, which no row uses. The DC ratio is 0.029
+(ss_hot) to 0.039 (ff_cold) at the five corners, inside the accept window of 0.022 to
+0.046.
+
+S22, printed by the sp bench as a design figure in the sign-off run, is -13.2 dB at tt
+and -11.7 dB at worst (ff_cold). The idle bench (`signoff sim signoff/lna.toml idle
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` of 2026-12-24, extracted core)
+gives I2 of 4.00 mA at tt, from 2.71 mA (ss_cold) to 5.57 mA (ff_hot), with I2 over
+the reference current within -5.9 and +5.2 % of its tt value.
+
+With the pending list as committed, the sign-off verdict is SIGNOFF OPEN: the chain
+model's rows and the parts not built yet are on that list, with the targets of the
+corner rework that were missed after three attempts. The same benches at the
+crossings of the specification's ranges, and the mismatch samples at -40 and 85 C,
+are recorded in the notes Crossings. The input noise sources are in Noise
+contributions, the drawn core in Layout of lna_core, the review findings in Design
+review and the failures met on the way in Design failures.
 
 ## Use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`,
-Python 3.11 with numpy, scipy, scikit-rf and pytest, and the sign-off command
-`signoff`. The sign-off verdict is the last line that `signoff run` prints, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the
-pending list in `signoff/pending`.
+Python 3.11 with numpy, scipy, scikit-rf, pytest and the klayout module, and the
+sign-off command `signoff`, which runs the kit's DRC decks, Magic and netgen for the
+core. The sign-off verdict is the last line that `signoff run` prints, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list
+in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, simulates the whole LNA on every bench at the typical corner (with the mismatch samples) and prints one table of results |
-| `make test` | installs the Python packages, runs the pytest tests, then `signoff run` on each configuration in `signoff/` at every corner |
-| `.ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
+| `make test` | installs the Python packages, draws the core, runs the kit-rule script and the pytest tests, then `signoff run` on each configuration in `signoff/` |
+| `.ci/run` | installs the Python packages, runs `make test`, prints `signoff/pending` and its own run time |
 | `make sim BENCH=sp CORNER=tt` | one bench at one corner while designing |
+| `make layout` | draws lna_core and its block cells into build/layout/ |
+| `make kit-rules` | the project's own check of LU.b and the wide-metal spacing on the drawn core |
+| `make layout-picture` | regenerates doc/lna_core_layout.png from the drawn core |
+| `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
 | `make trim` | regenerates the test-mode trim constant at the typical corner |
+
+`signoff/lna.toml` judges every row of the specification on the whole amplifier with
+the extracted core. `signoff/lna_core.toml` judges the core alone: DRC, LVS,
+extraction and its collector current at tt, ss_cold and ff_hot. Each holds one
+planted fault (`tests/faults/`), a patch that the check applies to a copy: a DC block
+drawn 7 um square instead of 70 um, which the gain row catches, and a via left out of
+the layout script, which LVS catches.
 
 ## Layout of the repository
 
@@ -115,7 +153,9 @@ pending list in `signoff/pending`.
 |---|---|
 | design/ | one SPICE subcircuit per block |
 | benches/ | ngspice testbenches named as in the sign-off configuration |
-| lna_measure/ | figures from the benches' output (S-parameters, noise figure, gain, test-mode estimate) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | design review and design failures |
+| layout/ | the core's layout script, the kit-rule script, the picture script and the layout notes |
+| lna_measure/ | figures from the benches' output (S-parameters, noise figure, noise shares, two-tone IIP3, gain, test-mode estimate) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, design failures, noise contributions, crossings and the layout picture |
