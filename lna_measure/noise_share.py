@@ -108,19 +108,16 @@ def group_of(device, extracted=None):
         path = path[1:]
     numbered = [i for i, part in enumerate(path) if EXTRACTED.match(part)]
     if numbered:
-        first = numbered[0]
-        name = path[first]
+        name = path[numbered[0]]
         if extracted is None or name not in extracted:
             raise MeasureError(f"{device} belongs to an extracted cell whose netlist does not list {name}")
-        path = path[:first]
-        if path and path[0] == "xlna":
-            path = path[1:]
-        return ".".join([part[1:] if part.startswith("x") else part for part in path] + [extracted[name]])
-    instances = [i for i, part in enumerate(path) if part.startswith("x")]
-    if not instances:
-        return device
-    path = path[: instances[-1] + 1]
-    path[-1] = re.sub(r"_\d+$", "", path[-1])
+        path = path[: numbered[0]] + [extracted[name]]
+    else:
+        instances = [i for i, part in enumerate(path) if part.startswith("x")]
+        if not instances:
+            return device
+        path = path[: instances[-1] + 1]
+        path[-1] = re.sub(r"_\d+$", "", path[-1])
     if path[0] == "xlna" and len(path) > 1:
         path = path[1:]
     return ".".join(part[1:] if part.startswith("x") else part for part in path)

@@ -128,21 +128,22 @@ def test_extracted_device_without_netlist_fails(tmp_path):
         measure(write(tmp_path, table(EXTRACTED)))
 
 
-def test_extracted_device_missing_from_netlist_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(CELLS.replace("X12 ", "X13 "))
-    with pytest.raises(MeasureError, match="does not list x12"):
+@pytest.mark.parametrize(
+    "drawn, garbled, message",
+    [
+        ("X12 ", "X13 ", "does not list x12"),
+        ("X9 vss e1 vss rppd", "X9 rppd", "x9 has no model and nets"),
+    ],
+)
+def test_garbled_netlist_fails(tmp_path, drawn, garbled, message):
+    (tmp_path / "cells.spice").write_text(CELLS.replace(drawn, garbled))
+    with pytest.raises(MeasureError, match=message):
         measure(write(tmp_path, table(EXTRACTED)))
 
 
 def test_extracted_name_given_twice_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS + ".subckt other a b\nX7 a b vss rppd l=1u w=1u\n.ends other\n")
     with pytest.raises(MeasureError, match="x7 stands for two devices"):
-        measure(write(tmp_path, table(EXTRACTED)))
-
-
-def test_extracted_instance_without_nets_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(CELLS.replace("X9 vss e1 vss rppd", "X9 rppd"))
-    with pytest.raises(MeasureError, match="x9 has no model and nets"):
         measure(write(tmp_path, table(EXTRACTED)))
 
 
