@@ -31,7 +31,7 @@ xrcopy3 copy2 0 0 rppd w=2u l=23u b=0
 * The idle point is the end of a 5 us transient, because a failed operating
 * point would silently fall back to a transient of its own.
 .control
-save vdd i(vdd) loop_copy xperiphery.xroute_e2.mid b1 e1 b2x e2 col xcore.c2
+save vdd i(vdd) loop_copy xperiphery.xinput.xroute_e2.mid b1 e1 b2x e2 col xcore.c2
 save xcore.xpair.vc1 xperiphery.xbuffer.e4 xcore.xdet_in.e xcore.xdet_out.e
 save xcore.xbias.ptat_emitter xcore.xbias.feed xcore.xbias.helper_base
 save xcore.xbias.helper_collector xcore.xbias.reference_base
@@ -44,9 +44,9 @@ echo "power_mw = $&power_mw"
 
 * BIAS CURRENTS
 * I2 is Q2's emitter current, read across the resistance of its route to ground.
-let r_e2 = @r.xperiphery.xroute_e2.rroute[resistance]
+let r_e2 = @r.xperiphery.xinput.xroute_e2.rroute[resistance]
 meas tran loop_copy_v avg v(loop_copy) from=4.5u to=5u
-meas tran e2_drop_v avg v(xperiphery.xroute_e2.mid) from=4.5u to=5u
+meas tran e2_drop_v avg v(xperiphery.xinput.xroute_e2.mid) from=4.5u to=5u
 meas tran loop_drop_v avg v(xcore.xbias.ptat_emitter) from=4.5u to=5u
 let r_loop = loop_copy_v / 10u
 let i2 = e2_drop_v / r_e2

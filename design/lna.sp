@@ -1,58 +1,5 @@
-.include coil.sp
-.include route.sp
+* The model bench includes lna_top.sp beside signoff's own netlists of these three cells.
 .include lna_core.sp
 .include buffer.sp
 .include test_path.sp
-
-.subckt lna_periphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vss
-
-* ROUTES OUTSIDE THE CORE
-* Extraction does not reach these. Each is about 1 nH and 0.5 fF per um, with 3.7 ohm per
-* mm of TopMetal2 3 um wide, from the port places of the core's floorplan to the coils
-* that face its bottom edge. The e2 route is Q2's whole degeneration, so its length
-* moves Q2's current gain and the input most.
-.param l_b1=0.1n r_b1=0.37 c_b1=50f       ; 100 um from Lg to Q1's base
-.param l_feed=0.1n r_feed=0.37 c_feed=50f ; 100 um from the bias feed to the Lg side of Cb
-.param l_e1=0.05n r_e1=0.19 c_e1=25f      ; 50 um from Q1's emitter to Lt
-.param l_b2x=0.05n r_b2x=0.19 c_b2x=25f   ; 50 um from Lt to Q2's base
-.param l_e2=0.05n r_e2=0.19 c_e2=25f      ; 50 um from Q2's emitter to the ground plane
-.param l_col=0.1n r_col=0.37 c_col=50f    ; 100 um from the cascode collector to the load and buffer
-.param c_nbuf=60f                         ; 150 um of Metal4 to the buffer sink, DC only
-
-xroute_b1 b1 lg_end vss route l={l_b1} r={r_b1} c={c_b1}
-xroute_feed feed a vss route l={l_feed} r={r_feed} c={c_feed}
-xroute_e1 e1 lt_start vss route l={l_e1} r={r_e1} c={c_e1}
-xroute_b2x b2x lt_end vss route l={l_b2x} r={r_b2x} c={c_b2x}
-xroute_e2 e2 vss vss route l={l_e2} r={r_e2} c={c_e2}
-xroute_col col load vss route l={l_col} r={r_col} c={c_col}
-cwire_nbuf nbuf vss {c_nbuf}
-
-* INPUT NETWORK
-* The shunt resistor at RFIN holds the input resistance positive below the band, where
-* the Lt branch turns capacitive and Q1's current gain makes it negative. Placed in the
-* Lt branch the damping costs more: a series resistor at Q2's base adds to Q1's emitter
-* load and its noise, and a resistor across Lt does nothing where Lt is near a short.
-xrin rfin vss vss rppd w=1u l=8.63u b=0   ; 2.3 kohm
-xcb rfin a cap_cmim w=70u l=70u           ; 7.4 pF, a small reactance beside Lg
-xlg a lg_end coil l=4.07n                 ; cancels Q1's input capacitance
-xlt lt_start lt_end coil l=1.39n          ; excess over Q2's resonance gives the real part
-
-* LOAD
-* Rd is an rsil, whose rise with temperature and at the slow corner offsets part of the
-* pair's loss of current gain there. It damps the load to a loaded Q near 1.
-xld vdd load coil l=1.6n
-xrd vdd load vss rsil w=4u l=22.32u b=0   ; 40 ohm, sets S21 near 17.5 dB
-xcload load vss cap_cmim w=9u l=9u        ; 0.12 pF, with Ld puts the load's peak near 7 GHz
-
-xbuffer load rfout nbuf vdd vss buffer
-xtest tone rfin det_a test vss test_path
-
-.ends lna_periphery
-
-* The benches that probe inside the core place these two instances themselves, because
-* signoff renames the core's inner nets for its extracted layout only where the core is
-* instantiated in the deck.
-.subckt lna rfin rfout tone vdet_in vdet_out en test vdd vss
-xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vss lna_periphery
-xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd vss lna_core
-.ends lna
+.include lna_top.sp
