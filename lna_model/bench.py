@@ -7,16 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from lna_model import ModelError
-from lna_model.blocks import TERMINATIONS, read_network, read_noise_factors, read_two_tone, source_impedance
+from lna_model import GRID, SPOT, ModelError
+from lna_model.blocks import (
+    TERMINATIONS, read_network, read_noise_factors, read_third_order, read_two_tone, source_impedance,
+)
 from lna_model.cascade import fit_noise_parameters
 from lna_model.chain import Block, Chain
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "benches" / "model"
-SPOT = 5.5e9
-FREQ = np.linspace(5.15e9, 5.85e9, 15)
-SWEEP = "lin 15 5.15e9 5.85e9"
+SWEEP = f"lin {GRID.size} {GRID[0]:g} {GRID[-1]:g}"
 
 # peak EMF of each of the two tones from 50 ohm: -41 dBm ahead of the input stage, and
 # -21 dBm for the buffer, about what the input stage hands it
@@ -113,18 +113,18 @@ def simulate(folder, name, text):
 def block(folder, name, environment, two_tone=True):
     simulate(folder, f"{name}_sp", deck(f"model: {name} S-parameters", name, sp_analysis(name), *environment))
     simulate(folder, f"{name}_noise", deck(f"model: {name} noise", name, noise_analysis(name, TERMINATIONS), *environment))
-    network = read_network(folder / f"{name}.s2p", FREQ)
-    z_sources = np.array([source_impedance(FREQ, *termination) for termination in TERMINATIONS])
+    network = read_network(folder / f"{name}.s2p", GRID)
+    z_sources = np.array([source_impedance(GRID, *termination) for termination in TERMINATIONS])
     factors = np.array(
-        [read_noise_factors(folder / f"{name}_noise_{index + 1}.dat", FREQ, z_source) for index, z_source in enumerate(z_sources)]
+        [read_noise_factors(folder / f"{name}_noise_{index + 1}.dat", GRID, z_source) for index, z_source in enumerate(z_sources)]
     )
     noise = fit_noise_parameters(z_sources, factors)
-    iip3 = math.inf
-    if two_tone:
-        analysis = two_tone_analysis(name, TONE_EMF[name])
-        simulate(folder, f"{name}_two_tone", deck(f"model: {name} two tones", name, analysis, *environment))
-        iip3 = read_two_tone(folder / f"{name}_two_tone.dat")
-    return Block(name, network, noise, iip3)
+    if not two_tone:
+        return Block(name, network, noise)
+    analysis = two_tone_analysis(name, TONE_EMF[name])
+    simulate(folder, f"{name}_two_tone", deck(f"model: {name} two tones", name, analysis, *environment))
+    iip3, _ = read_two_tone(folder / f"{name}_two_tone.dat")
+    return Block(name, network, noise, iip3, read_third_order(folder / f"{name}_two_tone.dat"))
 
 
 def figures(folder, environment, corner):
@@ -133,12 +133,12 @@ def figures(folder, environment, corner):
 
     # the whole amplifier on transistors, the same sweep and sources
     simulate(folder, "amplifier_sp", deck("model: amplifier S-parameters", "amplifier", sp_analysis("amplifier"), *environment))
-    amplifier = read_network(folder / "amplifier.s2p", FREQ)
+    amplifier = read_network(folder / "amplifier.s2p", GRID)
     simulate(folder, "amplifier_noise", deck("model: amplifier noise", "amplifier",
                                              noise_analysis("amplifier", TERMINATIONS[:1]), *environment))
-    amplifier_nf = read_noise_factors(folder / "amplifier_noise_1.dat", FREQ, source_impedance(FREQ, *TERMINATIONS[0]))
+    amplifier_nf = read_noise_factors(folder / "amplifier_noise_1.dat", GRID, source_impedance(GRID, *TERMINATIONS[0]))
 
-    spot = int(np.argmin(np.abs(FREQ - SPOT)))
+    spot = int(np.argmin(np.abs(GRID - SPOT)))
     s21_amplifier = 20 * math.log10(abs(amplifier.s[spot, 1, 0]))
     result = {
         "s21_db": chain.s21_db(SPOT),
@@ -149,18 +149,21 @@ def figures(folder, environment, corner):
         "nf_db": chain.noise_figure_db(SPOT),
         "nf_amplifier_db": 10 * math.log10(amplifier_nf[spot]),
         "iip3_dbm": chain.iip3_dbm(SPOT),
+        "iip3_in_phase_dbm": chain.iip3_in_phase_dbm(SPOT),
     }
     for item in chain.blocks:
         if math.isfinite(item.iip3_dbm):
             result[f"iip3_{item.name}_dbm"] = item.iip3_dbm
-    for item, gain in zip(chain.blocks, chain.stage_gains_ahead(SPOT)):
-        result[f"gain_ahead_{item.name}_db"] = 10 * math.log10(gain)
+    for name, share in chain.noise_shares(SPOT).items():
+        result[f"f_minus_1_{name}"] = share
+    for ahead in chain.stage_gains_ahead(SPOT)[1:]:
+        result[f"gain_to_{ahead.name}_db"] = 10 * math.log10(ahead.incident_gain)
 
     # The transistor two-tone is long, so it runs at typical only, beside the model's figure.
     if corner == "tt":
         analysis = two_tone_analysis("amplifier", TONE_EMF["amplifier"])
         simulate(folder, "amplifier_two_tone", deck("model: amplifier two tones", "amplifier", analysis, *environment))
-        result["iip3_two_tone_dbm"] = read_two_tone(folder / "amplifier_two_tone.dat")
+        result["iip3_two_tone_dbm"], _ = read_two_tone(folder / "amplifier_two_tone.dat")
     return result
 
 

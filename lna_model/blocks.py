@@ -99,6 +99,27 @@ def read_noise_factors(path, freq, z_source):
 
 # INTERCEPT
 
+def phasor(t, x, f):
+    """Peak phasor X at f of x = Re(X exp(j 2 pi f t)), over whole periods, the mean taken out."""
+    x = x - x.mean()
+    return 2 / len(x) * np.sum(x * np.exp(-2j * np.pi * f * t))
+
+
+def read_third_order(path):
+    """Third-order coefficients (lower, upper) of a block between 50 ohm ports, in 50 ohm waves.
+
+    b(2 f1 - f2) = c_lower a(f1)^2 conj(a(f2)) and b(2 f2 - f1) = c_upper a(f2)^2 conj(a(f1)),
+    with a = EMF / (2 sqrt(Z0)) the wave of the source and b = V / sqrt(Z0) the wave into the load.
+    """
+    read_two_tone(path)
+    table = read_wrdata(path, ["time", "v(out)", "v(src)"])
+    part = two_tone.window(table["time"])
+    t, vout, vsrc = table["time"][part], table["v(out)"][part], table["v(src)"][part]
+    a1, a2 = (phasor(t, vsrc, f) / (2 * math.sqrt(Z0)) for f in (two_tone.F1, two_tone.F2))
+    lower, upper = (phasor(t, vout, f) / math.sqrt(Z0) for f in (two_tone.LOWER_IM3, two_tone.UPPER_IM3))
+    return complex(lower / (a1**2 * np.conj(a2))), complex(upper / (a2**2 * np.conj(a1)))
+
+
 def read_two_tone(path):
     """IIP3 (dBm, available power from 50 ohm) and gain (dB) of a block between 50 ohm ports."""
     try:

@@ -13,10 +13,11 @@ FACTOR_TOL = 1e-6
 # 1e6 would leave errors near 1e-3 in the noise parameters, and such terminations are refused.
 CONDITION_LIMIT = 1e6
 
-# A linear noisy 2-port obeys the four-parameter form exactly, so the fit leaves only rounding.
-# A residual above this, relative to F, means the tables do not belong to one 2-port
-# (a block that changed between runs, or a table of another termination).
-RESIDUAL_TOL = 1e-4
+# A linear noisy 2-port obeys the four-parameter form exactly. Each noise run solves its own
+# operating point to a relative tolerance of 1e-4, and the buffer's fit then misses by up to
+# 2.5e-4 of F. A residual above this, relative to F, means the tables do not belong to one
+# 2-port (a block that changed between runs, or a table of another termination).
+RESIDUAL_TOL = 1e-3
 
 
 # DECIBELS AND POWER

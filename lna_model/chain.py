@@ -18,6 +18,7 @@ class Block:
     network: skrf.Network
     noise: tuple | None = None  # (fmin, rn ohm, y_opt siemens), arrays on network.f
     iip3_dbm: float = math.inf  # at 5.5 GHz, math.inf for a linear block
+    third_order: tuple | None = None  # (lower, upper) coefficients in 50 ohm waves, None for a linear block
 
 
 @dataclass
@@ -125,7 +126,54 @@ class Chain:
             for block, ahead in zip(self.blocks, self.stage_gains_ahead(f))
         }
 
-    def iip3_dbm(self, f):
+    def iip3_in_phase_dbm(self, f):
+        """The usual cascade, each block's product adding in phase with the others."""
         aheads = self.stage_gains_ahead(f)
         intercepts = [float(dbm_to_w(block.iip3_dbm)) for block in self.blocks]
         return float(w_to_dbm(iip3_cascade(intercepts, [ahead.incident_gain for ahead in aheads])))
+
+    # INTERCEPT WITH PHASE
+
+    def cascade(self, blocks):
+        return functools.reduce(operator.pow, (block.network for block in blocks))
+
+    def incident(self, number, index):
+        """Wave incident on block `number` per wave incident on the chain, a matched source ahead."""
+        if number == 0:
+            return 1.0
+        ahead = self.cascade(self.blocks[:number]).s[index]
+        rest = self.cascade(self.blocks[number:]).s[index]
+        return ahead[1, 0] / (1 - ahead[1, 1] * rest[0, 0])
+
+    def emitted(self, number, index):
+        """Wave into the chain's load per wave that block `number` emits from its output."""
+        if number == len(self.blocks) - 1:
+            return 1.0
+        through = self.cascade(self.blocks[: number + 1]).s[index]
+        rest = self.cascade(self.blocks[number + 1 :]).s[index]
+        return rest[1, 0] / (1 - through[1, 1] * rest[0, 0])
+
+    def iip3_dbm(self, f, spacing=100e6):
+        """IIP3 of tones at f -+ spacing/2, each block's IM3 product carried to the load with its phase.
+
+        A block emits b = c a1^2 conj(a2) at 2 f1 - f2 (and the mirror at 2 f2 - f1) for the waves
+        a incident on it. The products of all blocks add as phasors at the load, and the worse side
+        gives the figure: per tone, IIP3 = |S21(f1)| / (2 |sum of products|) of a unit incident wave.
+        """
+        f1, f2 = f - spacing / 2, f + spacing / 2
+        sides = ((f1, f2, 2 * f1 - f2, 0), (f2, f1, 2 * f2 - f1, 1))
+        worst = math.inf
+        for tone, other, product, side in sides:
+            at = {name: self.point(freq) for name, freq in (("tone", tone), ("other", other), ("product", product))}
+            total = 0j
+            for number, block in enumerate(self.blocks):
+                if block.third_order is None:
+                    continue
+                a_tone = self.incident(number, at["tone"])
+                a_other = self.incident(number, at["other"])
+                total += self.emitted(number, at["product"]) * block.third_order[side] * a_tone**2 * np.conj(a_other)
+            if total == 0:
+                continue
+            gain = abs(self.network.s[at["tone"], 1, 0])
+            worst = min(worst, float(w_to_dbm(gain / (2 * abs(total)))))
+        return worst

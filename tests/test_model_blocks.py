@@ -7,7 +7,7 @@ import skrf
 
 from lna_model import GRID, SPOT, ModelError
 from lna_model.blocks import (
-    TERMINATIONS, read_network, read_noise_factors, read_two_tone, source_impedance,
+    TERMINATIONS, read_network, read_noise_factors, read_third_order, read_two_tone, source_impedance,
 )
 from lna_model.chain import Block, Chain
 
@@ -207,3 +207,36 @@ def test_two_tone_with_a_silent_output(write_wrdata):
 def test_missing_two_tone_record(tmp_path):
     with pytest.raises(ModelError, match="cannot read .*two_tone.dat"):
         read_two_tone(tmp_path / "two_tone.dat")
+
+
+def cubic(gain, k3, phase=0.4):
+    """A matched block v_out = gain v_in + k3 v_in^3, v_in half the EMF: c = 3/4 k3 Z0 on both sides."""
+    record = two_tone()
+    t = record["time"]
+    v_in = EMF / 2 * (np.sin(2 * np.pi * F1 * t) + np.sin(2 * np.pi * F2 * t + phase))
+    record["v(src)"] = 2 * v_in
+    record["v(out)"] = gain * v_in + k3 * v_in**3
+    return record
+
+
+@pytest.mark.parametrize("k3", [-2.0, 2.0])
+def test_third_order_of_a_cubic(write_wrdata, k3):
+    lower, upper = read_third_order(write_wrdata(cubic(10.0, k3)))
+    assert lower == pytest.approx(0.75 * k3 * 50, rel=1e-4)
+    assert upper == pytest.approx(0.75 * k3 * 50, rel=1e-4)
+
+
+def test_third_order_agrees_with_the_intercept(write_wrdata):
+    # |S21| / (2 |c|) = 10 / 150 W per tone
+    path = write_wrdata(cubic(10.0, -2.0))
+    lower, _ = read_third_order(path)
+    iip3_dbm, _ = read_two_tone(path)
+    assert 10 * math.log10(10 / (2 * abs(lower)) * 1e3) == pytest.approx(iip3_dbm, abs=0.01)
+    assert iip3_dbm == pytest.approx(10 * math.log10(10 / 150 * 1e3), abs=0.01)
+
+
+def test_third_order_without_output(write_wrdata):
+    record = cubic(10.0, -2.0)
+    record.pop("v(out)")
+    with pytest.raises(ModelError, match=r"no column v\(out\)"):
+        read_third_order(write_wrdata(record))

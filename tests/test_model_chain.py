@@ -139,20 +139,20 @@ def matched(gain_db, iip3_dbm=math.inf, name="stage"):
 def test_two_stage_intercept():
     # 1 / IIP3 = 1 + 10 / 10 per mW
     chain = Chain([matched(10, 0.0, "first"), matched(10, 10.0, "second")])
-    assert chain.iip3_dbm(SPOT) == pytest.approx(-10 * math.log10(2), abs=1e-9)
+    assert chain.iip3_in_phase_dbm(SPOT) == pytest.approx(-10 * math.log10(2), abs=1e-9)
     assert chain.iip3_shares(SPOT) == pytest.approx({"first": 1e3, "second": 1e3}, rel=1e-9)
 
 
 def test_two_stage_intercept_in_the_other_order():
     # 1 / IIP3 = 0.1 + 10 per mW
     chain = Chain([matched(10, 10.0, "first"), matched(10, 0.0, "second")])
-    assert chain.iip3_dbm(SPOT) == pytest.approx(-10 * math.log10(10.1), abs=1e-9)
+    assert chain.iip3_in_phase_dbm(SPOT) == pytest.approx(-10 * math.log10(10.1), abs=1e-9)
 
 
 def test_linear_pad_adds_nothing_but_its_loss():
     # 1 / IIP3 = 1 + 10 / 10^0.3 / 10 per mW
     chain = Chain([matched(10, 0.0, "first"), attenuator(3), matched(10, 10.0, "second")])
-    assert chain.iip3_dbm(SPOT) == pytest.approx(-10 * math.log10(1 + 10**-0.3), abs=1e-9)
+    assert chain.iip3_in_phase_dbm(SPOT) == pytest.approx(-10 * math.log10(1 + 10**-0.3), abs=1e-9)
     assert chain.iip3_shares(SPOT)["pad 3 dB"] == 0.0
 
 
@@ -164,8 +164,46 @@ def test_intercept_through_mismatch():
     chain = Chain([amplifier, Block("shunt", network(SHUNT)), matched(6, 10.0, "last")])
     gains = [ahead.incident_gain for ahead in chain.stage_gains_ahead(SPOT)]
     assert gains == pytest.approx([1.0, 64.0, 16.0], rel=1e-9)
-    assert chain.iip3_dbm(SPOT) == pytest.approx(-10 * math.log10(2.6), abs=1e-9)
+    assert chain.iip3_in_phase_dbm(SPOT) == pytest.approx(-10 * math.log10(2.6), abs=1e-9)
 
 
 def test_linear_chain_intercept():
+    assert Chain([attenuator(3), attenuator(6)]).iip3_in_phase_dbm(SPOT) == math.inf
+
+
+# INTERCEPT WITH PHASE
+
+def cubic_stage(gain, iip3_dbm, sign=1, name="stage"):
+    """A matched stage whose coefficient gives iip3_dbm alone: |c| = gain / (2 IIP3)."""
+    c = sign * gain / (2 * 10 ** (iip3_dbm / 10) / 1e3)
+    return Block(name, network([[0, 0], [gain, 0]]), third_order=(c, c))
+
+
+def test_one_stage_keeps_its_intercept():
+    assert Chain([cubic_stage(3.0, 5.0)]).iip3_dbm(SPOT) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_products_in_phase_give_the_usual_cascade():
+    # 1 / IIP3 = 1 + 10 / 10 per mW, as the in-phase cascade
+    chain = Chain([cubic_stage(10**0.5, 0.0, name="first"), cubic_stage(10**0.5, 10.0, name="second")])
+    assert chain.iip3_dbm(SPOT) == pytest.approx(-10 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_products_in_opposition_cancel_in_part(order):
+    # 1 / IIP3 = |1 - 10 / 20| per mW, whichever stage carries the opposite sign
+    stages = [cubic_stage(10**0.5, 0.0, order, "first"), cubic_stage(10**0.5, 10 * math.log10(20), -order, "second")]
+    assert Chain(stages).iip3_dbm(SPOT) == pytest.approx(-10 * math.log10(0.5), abs=1e-9)
+
+
+def test_product_through_a_mismatched_load():
+    # amplifier S21 10, S22 0.5, into the shunt 25 ohm (S11 -0.5): its product reaches the load
+    # through 0.5 / (1 + 0.25), and the chain's S21 is 10 x 0.5 / 1.25 = 4, so IIP3 = 4 / (2 x 0.4 |c|)
+    c = 1.0
+    amplifier = Block("amplifier", network([[0, 0], [10, 0.5]]), third_order=(c, c))
+    chain = Chain([amplifier, Block("shunt", network(SHUNT))])
+    assert chain.iip3_dbm(SPOT) == pytest.approx(10 * math.log10(4 / (2 * 0.4 * c) * 1e3), abs=1e-9)
+
+
+def test_linear_chain_has_no_product():
     assert Chain([attenuator(3), attenuator(6)]).iip3_dbm(SPOT) == math.inf

@@ -18,7 +18,7 @@ cwire_nbuf nbuf vss 60f
 rrfin rfin 0 50
 
 lcol load_col col 1
-ccol col col_port 1
+ccol col col_port 10n
 rcol col_port 0 50
 lbuffer load buffer_in 1
-cbuffer in buffer_in 1
+cbuffer in buffer_in 10n

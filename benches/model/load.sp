@@ -5,5 +5,5 @@ vss vss 0 0
 * LOAD BETWEEN TWO PORTS
 * The collector port and the buffer port, both behind DC blocks
 xload col load vdd vss load
-cin in col 1
-cout load out 1
+cin in col 10n
+cout load out 10n
