@@ -23,5 +23,8 @@ let t95_us = t95 * 1e6
 let ifinal_ma = ifinal * 1e3
 echo "t95_us = $&t95_us"
 echo "ifinal_ma = $&ifinal_ma"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat isupply
 .endc
 .end
