@@ -11,7 +11,7 @@ LOGS := build/test
 
 TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
 
-.PHONY: all deps test sim trim crossings layout kit-rules layout-picture clean
+.PHONY: all deps test sim trim crossings layout kit-rules layout-picture plots clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
 all: deps
@@ -85,5 +85,10 @@ kit-rules: layout
 layout-picture: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lna_core.gds doc/lna_core_layout.png
 
+# The datasheet's curves from the last sign-off run, with the detector law run at every corner
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PYTHON) doc/plots.py --simulate-law
+
 clean:
-	rm -rf build .pytest_cache lna_measure/__pycache__ tests/__pycache__
+	rm -rf build .pytest_cache lna_measure/__pycache__ lna_model/__pycache__ tests/__pycache__

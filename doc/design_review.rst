@@ -290,6 +290,59 @@ schematic.
        cell.
      - ``cascode_vce`` row (idle bench)
 
+The chain model
+---------------
+
+These findings came from the model bench at tt (``signoff sim signoff/lna.toml model
+--corner tt`` of 2026-12-24, extracted core, buffer and test path on the schematic)
+and from a two-tone run of the model's amplifier deck with the cascode collector
+written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 28
+     - A block simulated alone, with its neighbours replaced by 50 ohm, sits at
+       another bias point than in the amplifier, and the cascade of such blocks
+       does not reproduce the amplifier.
+     - serious
+     - Each block bench holds the whole amplifier and cuts it at the block's ports
+       with 1 H and 10 nF tees, so every DC current still flows through the load.
+       The model's S21 at 5.5 GHz is within 0.002 dB of the amplifier's at tt.
+     - ``model_agreement`` row at every corner
+   * - 29
+     - Friis with noise figures taken from 50 ohm leaves out the load's noise,
+       because the cascode's output is far from 50 ohm and its available gain
+       from 50 ohm is not the gain that the load sees.
+     - minor
+     - Each block's noise parameters are fitted from five source terminations, and
+       Friis takes each block's noise factor and available gain from the source
+       that the chain ahead presents. The model's noise figure at 5.5 GHz is
+       1.9776 dB against 1.9777 dB from .noise of the amplifier at tt.
+     - ``nf_db`` and ``nf_amplifier_db`` printed by the model bench at every corner
+   * - 30
+     - The usual intercept cascade adds the blocks' products in phase and gives
+       -20.84 dBm at tt against -13.52 dBm from the transistors' two-tone
+       transient. The buffer's product opposes the input stage's.
+     - minor
+     - The products are carried to the load as phasors (-14.42 dBm at tt). The
+       stretch goal of -10 dBm is not met. The input stage sets the intercept, with
+       -18.6 dBm in its block bench alone.
+     - ``iip3_stretch`` row (stretch), ``iip3_two_tone_dbm`` printed beside it at tt
+   * - 31
+     - A slip in a block outside the core, such as the load resistor, moves no row
+       that the core's faults reach.
+     - minor
+     - The planted fault rd_swapped draws Rd with width and length swapped, and the
+       model's own S21 row catches it.
+     - ``model_s21`` row, fault rd_swapped
+
 Changes to the architecture
 ---------------------------
 

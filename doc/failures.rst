@@ -113,8 +113,17 @@ reference collector slewed to VDD faster than the pull-up could charge the feed
 supply current peaked at 64 to 230 mA across the corners.
 
 Fix: 6 pF of compensation and a 30 uA pull-up, so the collector slews slower
-than the feed and the follower stays in control. The peak now equals the final
-current at all five corners.
+than the feed and the follower stays in control. The peak then equalled the final
+current at all five corners on the circuit of that time.
+
+The overshoot is back in the final design. The start-up bench at the five corners
+(``signoff sim signoff/lna.toml startup``, extracted core, 2026-12-24) shows a supply
+current peak of 146 mA at ff_cold with a 1 us ramp and 66 to 76 mA at tt, against a
+final current near 8.5 mA. The feed peaks at 1.85 V against its final 1.68 V, and
+140 of the 146 mA flows through the load, the cascode and Q2. The likely cause is the
+feed loop after Q1 moved to 2 mA and the replica was rescaled, which no run has
+separated yet. No row limits the peak, because t95 is taken at the last rise through
+95 %, and the datasheet states it. It stays on the pending list.
 
 Slow start of the PTAT core
 ---------------------------
@@ -290,3 +299,41 @@ shorted the RF output to the detector input. LVS reported the merged nets.
 
 Fix: the plates keep the kit's spacing, and Q1's collector decoupling plate
 (cvc1) moves with Q1's width, which it overlapped again once Q1 grew to Nx=6.
+
+Chain model
+===========
+
+The input stage's two-tone run stopped at once
+----------------------------------------------
+
+The block benches first used 1 H and 1 F bias tees. The input stage's two-tone
+transient stopped at 0.1 ps with a time step too small, because 1 F at 2.5 V holds
+2.5 C, and rounding of that charge hides milliamperes at a picosecond step.
+
+Fix: the tees use 10 nF, about 3 milliohm at 5.15 GHz, and keep 1 H.
+
+The noise fit refused the buffer
+--------------------------------
+
+The buffer's noise factors at the five source terminations missed the
+four-parameter form by up to 2.5e-4 of F, above the fit's first tolerance of 1e-4,
+and the bench stopped at tt. Each noise run solves its own operating point to a
+relative tolerance of 1e-4, so the tables are not exactly one 2-port.
+
+Fix: the tolerance is 1e-3. Swapping two terminations still fails, with a residual
+of 1.6e-2 or a negative Rn, as a run on the same tables showed.
+
+The usual intercept cascade was 7 dB low
+----------------------------------------
+
+With each block's product added in phase, the model gave an IIP3 of -20.84 dBm at
+tt against -13.52 dBm from the two-tone transient of the whole amplifier. The same
+transient read at the cascode collector gives -18.9 dBm, close to the input stage
+alone in its block bench (-18.6 dBm), so the blocks were measured right and the
+buffer's product must oppose the input stage's at the output.
+
+Fix: the model carries each block's third-order product to the load as a phasor,
+from the complex coefficient that its two-tone bench gives, and gets -14.42 dBm at
+tt (``signoff sim signoff/lna.toml model --corner tt`` of 2026-12-24). The in-phase
+figure is still printed, as ``iip3_in_phase_dbm``.
+

@@ -29,8 +29,10 @@ tester screen the gain with one CW tone and DC voltmeters.
 
 | Block | File | Contents |
 |---|---|---|
-| lna | design/lna.sp | top level: lna_periphery and lna_core |
-| lna_periphery | design/lna.sp | coils, Cb, RFIN shunt, load, buffer, test path and the routes between them and the core |
+| lna | design/lna_top.sp | top level: lna_periphery and lna_core (design/lna.sp includes every block) |
+| lna_periphery | design/lna_top.sp | the input network, load, buffer and test path around the core |
+| input_network | design/input_network.sp | Cb, Lg, Lt, the RFIN shunt and the routes from the core to them |
+| load | design/load.sp | Ld, Rd and Cload, with the route from the cascode collector |
 | lna_core | design/lna_core.sp | Darlington pair, cascode, bias and both detectors; drawn by layout/lna_core.py |
 | darlington | design/darlington.sp | Q1 (8 x Nx=6, 2 mA), Q2 (8 x Nx=5, 4 mA), Q2's base-emitter capacitor, R_E1 |
 | cascode | design/cascode.sp | Q3 (8 x Nx=5), base resistor and decoupling |
@@ -88,8 +90,9 @@ the test-mode bench for convergence and the trim was regenerated.
 | gain of a 5.5 GHz tone at -30 dBm in transient | at least 13 dB | 18.94 dB | 15.97 dB (ss_cold) | met |
 | test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.28 dB (ss_cold) | met |
 | test-mode estimate, 20 mismatch samples at tt | at most 1 dB | sigma 0.033 dB | 0.119 dB | met |
-| model S21 against the transistors | at most 0.5 dB | not measured | | open, no model yet |
-| IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | not measured | | open, no model yet |
+| model S21 against the transistors at 5.5 GHz | at most 0.5 dB | 0.002 dB | see the datasheet | met |
+| IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | -14.42 dBm | see the datasheet | missed (stretch) |
+| S21 at 5.5 GHz from the model (own row) | at least 13 dB | 19.31 dB | see the datasheet | met |
 | largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.41 V | 1.48 V (ff_cold) | met |
 | bias at 95 % after EN rises (own row) | at most 2 us | 0.52 us | 0.92 us (ss_cold) | met |
 | supply current with EN low at 2.75 V, TEST low and high (own row) | at most 1 uA | 0.034 uA | 0.047 uA (ff_hot) | met |
@@ -122,7 +125,7 @@ review and the failures met on the way in Design failures.
 ## Use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`,
-Python 3.11 with numpy, scipy, scikit-rf, pytest and the klayout module, and the
+Python 3.11 with numpy, scipy, scikit-rf, pytest and the klayout module (matplotlib for `make plots`), and the
 sign-off command `signoff`, which runs the kit's DRC decks, Magic and netgen for the
 core. The sign-off verdict is the last line that `signoff run` prints, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list
@@ -139,13 +142,24 @@ in `signoff/pending`.
 | `make layout-picture` | regenerates doc/lna_core_layout.png from the drawn core |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
 | `make trim` | regenerates the test-mode trim constant at the typical corner |
+| `make plots` | redraws the datasheet's curves in doc/ from build/signoff/lna after a sign-off run, and runs the detector law bench at the five corners |
 
 `signoff/lna.toml` judges every row of the specification on the whole amplifier with
 the extracted core. `signoff/lna_core.toml` judges the core alone: DRC, LVS,
-extraction and its collector current at tt, ss_cold and ff_hot. Each holds one
-planted fault (`tests/faults/`), a patch that the check applies to a copy: a DC block
-drawn 7 um square instead of 70 um, which the gain row catches, and a via left out of
-the layout script, which LVS catches.
+extraction and its collector current at tt, ss_cold and ff_hot. The planted faults
+(`tests/faults/`) are patches that the check applies to a copy: a DC block drawn 7 um
+square instead of 70 um, which the gain row catches, the load resistor drawn with its
+width and length swapped, which the chain model's S21 row catches, and a via left out
+of the layout script, which LVS catches.
+
+The chain model (`lna_model/`) is the `model` bench. At each corner it simulates the
+input stage, the load and the buffer as two-ports, each in place with the whole
+amplifier's bias, and cascades them with scikit-rf for S21 and S11, with the Friis
+formula and each block's noise parameters for the noise figure, and with each block's
+third-order product carried to the load with its phase for IIP3. It compares its S21
+at 5.5 GHz with the whole amplifier's on transistors at the same corner.
+
+The datasheet, with the tester procedure, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Layout of the repository
 
@@ -155,7 +169,8 @@ the layout script, which LVS catches.
 | benches/ | ngspice testbenches named as in the sign-off configuration |
 | layout/ | the core's layout script, the kit-rule script, the picture script and the layout notes |
 | lna_measure/ | figures from the benches' output (S-parameters, noise figure, noise shares, two-tone IIP3, gain, test-mode estimate) |
+| lna_model/ | the chain model, its block readers and the model bench |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design failures, noise contributions, crossings and the layout picture |
+| doc/ | the datasheet with its plots and their script, design review, design failures, noise contributions, crossings and the layout picture |
