@@ -236,8 +236,45 @@ failures, "No operating point for one mismatch sample"). The bench as committed 
 at tt at -40 and 85 C after the shunt was added, and the estimate moved by 0.005 dB at
 most (Crossings, "What the crossings show").
 
-The chain model's rows (S21 against the transistors and the IIP3 stretch goal) are not
-measured yet, and both stand on the pending list.
+The chain model's rows come from the sign-off run of CI on a clean clone of the same
+design, also of 2026-12-24. The model cascades the input stage, the load and the buffer,
+each simulated in place at the corner with the core extracted, so its figures are
+marked model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 20 14
+
+   * - Figure (model)
+     - Limit
+     - Typical
+     - Worst
+     - Status
+   * - S21 at 5.5 GHz against the transistors
+     - 0.5 dB or less
+     - 0.002 dB
+     - 0.002 dB (every corner)
+     - met
+   * - S21 at 5.5 GHz (own)
+     - 13 dB or more
+     - 19.31 dB
+     - 16.36 dB (ss_hot)
+     - met
+   * - IIP3 at 5.5 GHz (stretch goal)
+     - -10 dBm or more
+     - -14.42 dBm
+     - -19.63 dBm (ff_cold)
+     - missed
+   * - noise figure at 5.5 GHz, Friis over the blocks
+     -
+     - 1.98 dB
+     - 2.81 dB (ss_hot)
+     -
+
+The model's noise figure equals the one from .noise of the whole amplifier to 0.001 dB
+at every corner. Its IIP3 is 0.9 dB below the two-tone transient of the transistors at
+tt (-13.52 dBm), and the input stage alone gives -18.62 dBm there, so the input stage
+sets the intercept.
 
 The same run gives these figures, which carry no limit.
 

@@ -72,7 +72,9 @@ the rows as met on the schematic. The typical column is the tt run at 2.5 V and 
 The worst column is the worst over the five corners of the sign-off configuration, or
 over the 20 mismatch samples at tt for the mismatch rows. The test-mode rows come from
 the `signoff sim` runs named under the table, made after a node shunt was added to
-the test-mode bench for convergence and the trim was regenerated.
+the test-mode bench for convergence and the trim was regenerated. The chain model's
+rows come from the sign-off run of CI on a clean clone, also of 2026-12-24, on the
+same design.
 
 | Figure | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -90,9 +92,9 @@ the test-mode bench for convergence and the trim was regenerated.
 | gain of a 5.5 GHz tone at -30 dBm in transient | at least 13 dB | 18.94 dB | 15.97 dB (ss_cold) | met |
 | test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.28 dB (ss_cold) | met |
 | test-mode estimate, 20 mismatch samples at tt | at most 1 dB | sigma 0.033 dB | 0.119 dB | met |
-| model S21 against the transistors at 5.5 GHz | at most 0.5 dB | 0.002 dB | see the datasheet | met |
-| IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | -14.42 dBm | see the datasheet | missed (stretch) |
-| S21 at 5.5 GHz from the model (own row) | at least 13 dB | 19.31 dB | see the datasheet | met |
+| model S21 against the transistors at 5.5 GHz | at most 0.5 dB | 0.002 dB | 0.002 dB (every corner) | met |
+| IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | -14.42 dBm | -19.63 dBm (ff_cold) | missed (stretch) |
+| S21 at 5.5 GHz from the model (own row) | at least 13 dB | 19.31 dB | 16.36 dB (ss_hot) | met |
 | largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.41 V | 1.48 V (ff_cold) | met |
 | bias at 95 % after EN rises (own row) | at most 2 us | 0.52 us | 0.92 us (ss_cold) | met |
 | supply current with EN low at 2.75 V, TEST low and high (own row) | at most 1 uA | 0.034 uA | 0.047 uA (ff_hot) | met |
@@ -114,9 +116,10 @@ and -11.7 dB at worst (ff_cold). The idle bench (`signoff sim signoff/lna.toml i
 gives I2 of 4.00 mA at tt, from 2.71 mA (ss_cold) to 5.57 mA (ff_hot), with I2 over
 the reference current within -5.9 and +5.2 % of its tt value.
 
-With the pending list as committed, the sign-off verdict is SIGNOFF OPEN: the chain
-model's rows and the parts not built yet are on that list, with the targets of the
-corner rework that were missed after three attempts. The same benches at the
+With the pending list as committed, the sign-off verdict is SIGNOFF OPEN. The list
+holds the low-gain setting, which is later work, the stretch goals of IIP3, the
+targets of the corner rework that were missed after three attempts, and the supply
+current overshoot at start-up, which no row limits. The same benches at the
 crossings of the specification's ranges, and the mismatch samples at -40 and 85 C,
 are recorded in the notes Crossings. The input noise sources are in Noise
 contributions, the drawn core in Layout of lna_core, the review findings in Design
