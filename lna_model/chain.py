@@ -53,7 +53,7 @@ class Chain:
                 raise ModelError(f"block {block.name}: intercept is not a number")
         self.blocks = blocks
         self.freq = freq
-        self.network = functools.reduce(operator.pow, (block.network for block in blocks))
+        self.network = self.cascade(blocks)
 
     def point(self, f):
         index = int(np.argmin(np.abs(self.freq - f)))
@@ -76,13 +76,7 @@ class Chain:
         found = []
         gamma, product = 0j, 1.0
         for number, block in enumerate(self.blocks):
-            if number == 0:
-                incident = 1.0
-            else:
-                ahead = functools.reduce(operator.pow, (b.network for b in self.blocks[:number]))
-                rest = functools.reduce(operator.pow, (b.network for b in self.blocks[number:]))
-                s = ahead.s[index]
-                incident = abs(s[1, 0]) ** 2 / abs(1 - s[1, 1] * rest.s[index, 0, 0]) ** 2
+            incident = abs(self.incident(number, index)) ** 2
             found.append(Ahead(block.name, complex(gamma), float(product), float(incident)))
             s = block.network.s[index]
             product *= available_gain(s, gamma)
