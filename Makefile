@@ -14,7 +14,8 @@ TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_t
 .PHONY: all deps test sim trim crossings layout kit-rules layout-picture plots clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
-all: deps
+# The benches simulate the drawn core, so it is drawn first.
+all: deps layout
 	@status=0; \
 	for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim $(LNA) $$bench --corner tt || status=1; \
@@ -52,7 +53,7 @@ test: deps layout kit-rules
 	done; \
 	exit $$status
 
-sim:
+sim: layout
 	@[ -n "$(BENCH)" ] || { echo "error: give the bench, as in make sim BENCH=probe CORNER=tt"; exit 1; }
 	$(SIGNOFF) sim $(LNA) $(BENCH) --corner $(CORNER)
 
