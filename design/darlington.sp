@@ -16,7 +16,7 @@ xq1_7 vc1 b1 e1 vss npn13G2 Nx=6
 xq1_8 vc1 b1 e1 vss npn13G2 Nx=6
 xre1 e1 vss vss rppd w=2.4u l=3.34u b=0  ; 390 ohm, 2 mA from VBE2, enough for Q1's noise at ss_hot
 xrc1 vdd vc1 vss rppd w=2u l=2.28u b=0   ; 330 ohm, holds Q1's VCE near 1 V
-xcvc1 vc1 vss cap_cmim w=45u l=45u       ; 3 pF, 10 ohm at 5.5 GHz
+xcvc1 vc1 e2 cap_cmim w=45u l=45u        ; 3 pF to the pair's own return, 10 ohm at 5.5 GHz
 
 * Q2 GAIN DEVICE
 * The capacitor across the base-emitter sets the resonance of the Lt branch. More of it

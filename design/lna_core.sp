@@ -6,7 +6,7 @@
 .subckt lna_core b1 e1 b2x e2 feed col det_a det_b vdet_in vdet_out nbuf en test vdd vss
 
 xpair b1 e1 b2x e2 c2 vdd vss darlington
-xcascode col c2 icb vdd vss cascode
+xcascode col c2 icb e2 vdd vss cascode
 xbias vdd vss en test feed icb nbuf ndet bias
 
 * DETECTORS
