@@ -10,7 +10,9 @@
 .csparam t_tone={t_tone} t_dc={t_dc} t_stop={t_stop} t_read={t_read} test_high={vdd}
 
 * SUPPLY AND PINS
-vvdd vdd 0 {vdd}
+vvdd vdd_source 0 {vdd}
+.param pin_scale=0
+.include benches/pins.sp
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 * TEST is low for the S-parameters and raised before the transient.
@@ -33,7 +35,7 @@ rtone tone_emf tone 50
 * DIE TEMPERATURE
 bdie die 0 v=temper
 
-xlna rfin rfout tone vdet_in vdet_out en test vdd 0 lna
+xlna rfin rfout tone vdet_in vdet_out en test vdd vss lna
 
 * One mismatch sample at 85 C found no operating point with TEST low, as gmin and
 * source stepping both ended in NaN in the self-heating nodes. A 1 Tohm shunt on every

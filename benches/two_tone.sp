@@ -2,8 +2,9 @@
 .include design/lna.sp
 
 xlna rfin rfout tone vdet_in vdet_out en test vdd vss lna
-vdd vdd 0 {vdd}
-vss vss 0 0
+vdd vdd_source 0 {vdd}
+.param pin_scale=1
+.include benches/pins.sp
 
 * PINS
 ven en_drive 0 {vdd}

@@ -56,22 +56,24 @@ def input_resistance(s11):
     return rin
 
 
-def figures(freq, s):
-    """Figures from frequencies in Hz and S of shape (points, 2, 2), port 1 = RFIN."""
+def figures(freq, s, top=DESIGN_TOP):
+    """Figures from frequencies in Hz and S of shape (points, 2, 2), port 1 = RFIN, swept to top."""
     if not np.all(np.isfinite(s)):
         raise MeasureError("the S-parameters hold NaN or infinite values")
     s11, s21, s12, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]
     band = band_mask(freq, *BAND)
     stable = band_mask(freq, *STABILITY_BAND)
-    design = band_mask(freq, freq[0], DESIGN_TOP)
+    design = band_mask(freq, freq[0], top)
     below = band_mask(freq, *BELOW_BAND)
     spot = np.argmin(np.abs(freq - SPOT))
     if abs(freq[spot] - SPOT) > FREQ_TOL:
         raise MeasureError(f"the sweep has no point within {FREQ_TOL:g} Hz of {SPOT:g} Hz")
     k, delta = rollett(s11[design], s21[design], s12[design], s22[design])
     in_stable = stable[design]
+    gain_in_band = db(s21[band])
+    peak = np.argmax(np.where(stable, db(s21), -np.inf))
     return {
-        "s21_min_db": db(s21[band]).min(),
+        "s21_min_db": gain_in_band.min(),
         "s11_max_db": db(s11[band]).max(),
         "k_min": k[in_stable].min(),
         "delta_max": delta[in_stable].max(),
@@ -79,6 +81,8 @@ def figures(freq, s):
         "k_min_60g": k.min(),
         "s22_max_db": db(s22[band]).max(),
         "rin_min_ohm": input_resistance(s11[below]).min(),
+        "s21_flatness_db": gain_in_band.max() - gain_in_band.min(),
+        "s21_peak_ghz": freq[peak] / 1e9,
     }
 
 

@@ -110,7 +110,7 @@ def simulate(folder, name, text):
 
 
 # MODEL
-def block(folder, name, environment, two_tone=True):
+def block(folder, name, environment):
     simulate(folder, f"{name}_sp", deck(f"model: {name} S-parameters", name, sp_analysis(name), *environment))
     simulate(folder, f"{name}_noise", deck(f"model: {name} noise", name, noise_analysis(name, TERMINATIONS), *environment))
     network = read_network(folder / f"{name}.s2p", GRID)
@@ -119,8 +119,6 @@ def block(folder, name, environment, two_tone=True):
         [read_noise_factors(folder / f"{name}_noise_{index + 1}.dat", GRID, z_source) for index, z_source in enumerate(z_sources)]
     )
     noise = fit_noise_parameters(z_sources, factors)
-    if not two_tone:
-        return Block(name, network, noise)
     analysis = two_tone_analysis(name, TONE_EMF[name])
     simulate(folder, f"{name}_two_tone", deck(f"model: {name} two tones", name, analysis, *environment))
     iip3, _ = read_two_tone(folder / f"{name}_two_tone.dat")
@@ -128,8 +126,7 @@ def block(folder, name, environment, two_tone=True):
 
 
 def figures(folder, environment, corner):
-    chain = Chain([block(folder, "input_stage", environment), block(folder, "load", environment, two_tone=False),
-                   block(folder, "buffer", environment)])
+    chain = Chain([block(folder, "input_stage", environment), block(folder, "buffer", environment)])
 
     # the whole amplifier on transistors, the same sweep and sources
     simulate(folder, "amplifier_sp", deck("model: amplifier S-parameters", "amplifier", sp_analysis("amplifier"), *environment))

@@ -164,6 +164,24 @@ def test_spot_gain_is_the_5g5_point():
     assert got["s21_min_db"] == pytest.approx(db(2.0), abs=1e-9)
 
 
+def test_flatness_is_greatest_less_least_in_band():
+    s = sweep_of(AMPLIFIER)
+    s[at(5.1), 1, 0], s[at(5.15), 1, 0], s[at(5.85), 1, 0], s[at(5.9), 1, 0] = 9.0, 5.0, 2.0, 0.5
+    got = figures(SWEEP, s)
+    assert got["s21_flatness_db"] == pytest.approx(db(5.0) - db(2.0), abs=1e-9)
+
+
+def test_flat_band_reads_zero():
+    assert figures(SWEEP, sweep_of(AMPLIFIER))["s21_flatness_db"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_peak_frequency_inside_the_stability_window():
+    s = sweep_of(AMPLIFIER)
+    s[at(4.3), 1, 0] = 6.0
+    s[at(25.0), 1, 0] = 9.0
+    assert figures(SWEEP, s)["s21_peak_ghz"] == pytest.approx(4.3, abs=1e-6)
+
+
 # BAD INPUT
 
 def test_sweep_without_5g5_point_fails():
@@ -230,7 +248,7 @@ def test_cli_prints_every_figure(tmp_path, cli, figures_of):
     assert run.returncode == 0, run.stderr
     got = figures_of(run.stdout)
     assert list(got) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s21_5g5_db", "k_min_60g", "s22_max_db",
-                         "rin_min_ohm"]
+                         "rin_min_ohm", "s21_flatness_db", "s21_peak_ghz"]
     assert got["k_min"] == pytest.approx(3.0, abs=1e-9)
 
 

@@ -1,6 +1,7 @@
 * SUPPLY AND PINS
-vdd vdd 0 {vdd}
-vss vss 0 0
+vdd vdd_source 0 {vdd}
+.param pin_scale=0
+.include ../pins.sp
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vtest test_drive 0 0

@@ -1,6 +1,7 @@
 * SUPPLY AND PINS
-vdd vdd 0 {vdd}
-vss vss 0 0
+vdd vdd_source 0 {vdd}
+.param pin_scale=0
+.include ../pins.sp
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vtest test_drive 0 0
@@ -10,9 +11,10 @@ rtest test_drive test 1k
 * As in input_stage.sp, with the port moved to the buffer and RFIN and the collector
 * terminated in 50 ohm. The core stays for the sink bias and the detector on RFOUT.
 xinput rfin b1 e1 b2x e2 feed vss input_network
-xcore b1 e1 b2x e2 feed col det_a out vdet_in vdet_out nbuf en test vdd vss lna_core
+xsupply vdd vdd_rf e2 supply
+xcore b1 e1 b2x e2 feed col det_a out vdet_in vdet_out nbuf en test vdd_rf vss lna_core
 xtest tone rfin det_a test vss test_path
-xload load_col load vdd vss load
+xload load_col load vdd_rf vss load
 xbuffer buffer_in out nbuf vdd vss buffer
 cwire_nbuf nbuf vss 60f
 rrfin rfin 0 50
