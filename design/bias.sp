@@ -203,7 +203,7 @@ xqr5 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr6 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr7 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
 xqr8 reference_collector reference_base reference_emitter vss npn13G2 Nx=1
-xroffset reference_emitter vss vss rppd w=2u l=25.01u b=0   ; 3.2 kohm, 133 mV at 40 uA
+xroffset reference_emitter vss vss rppd w=1.84u l=23u b=0   ; 3.2 kohm, 133 mV at 40 uA, in the loop bars' length
 
 * CASCODE BASE SINK
 * The copies below have 2 um long fingers, which carry 6 % more than the 4 um ones,

@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 sys.dont_write_bytecode = True
@@ -35,7 +36,36 @@ CUTS = [
     ((125, 0), 0.42, 0.42, 0.10, 0.42),
 ]
 
+# CURRENT RATINGS
+# 11-year averages at 105 C from the kit's technology LEF and process specification
+RATING = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0}  # mA/um
+CUT_RATING = 0.4  # mA a cut, Via1 to Via4
+MARGIN = 1.5
+
+# Worst DC branch currents in mA, from the idle bench at ff_hot on the schematic
+# (signoff sim signoff/lna.toml idle --corner ff_hot --samples 0 --schematic -j 1),
+# run again by hand from its deck with zero-volt sources in series with each branch.
+CURRENTS = {
+    "i1": 2.068,  # Q1's emitter through R_E1
+    "ic1": 2.071,  # Q1's collector through R_C1
+    "ib1": 0.001,  # into b1
+    "ib2": 0.004,  # into b2x
+    "ie2": 5.575,  # out of e2
+    "ic2": 5.567,  # into col, through Q3 and Q2
+    "icb": 0.261,  # through R_cb
+    "vdd": 2.732,  # into the core's VDD
+    "vss": 2.724,  # out of the core's VSS
+}
+CORE_CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "lna_core.toml"
+CHECKS = {}  # what: (mA, rated mA), for every strap and cut array checked
+STRAPS = {}  # port: (metals, width, length) in um, as drawn
+
+# From the kit's technology LEF, in um and ohm per square
+THICKNESS = {"Metal1": 0.40, "Metal2": 0.45, "Metal3": 0.45, "Metal4": 0.45, "Metal5": 0.45}
+SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103}
+
 GRID = 0.005
+VIA_PITCH = 0.48  # cut and space, Via1 to Via4
 MIN_AREA = 0.15  # above M2.d to M5.d
 NPN_PITCH = 7.11  # pSD height of an npn13G2, so neighbours in a column share pSD
 
@@ -58,7 +88,8 @@ PAIR = {
 }
 REPLICA = {
     "rhc": (1.0, 17.63),
-    "roffset": (2.0, 25.01),
+    "roffset": (1.84, 23.0),  # in the loop bars' length
+    "rloop": (2.0, 23.0),  # each of xrloop1 to xrloop3
     "re1r": (2.4, 50.27),
     "helper": 3,  # npn13G2 Nx of the eight helper units
     "rfeed": (0.5, 20.0),  # xrfeed and xrhb1 to xrhb13
@@ -78,6 +109,50 @@ def box(x1, y1, x2, y2):
 
 class DrawError(Exception):
     pass
+
+
+def carry(what, current, metals=(), width=0.0, cuts=0):
+    """Stops the drawing unless a strap of width on each of metals, or an array of
+    cuts, carries MARGIN times current (mA)."""
+    rating = width * sum(RATING[metal] for metal in metals) + cuts * CUT_RATING
+    CHECKS[what] = (current, rating)
+    if rating < MARGIN * current - 1e-9:
+        raise DrawError(f"{what} is rated {rating:.2f} mA, under {MARGIN} x {current:.3f} mA")
+    return rating
+
+
+def pair_window():
+    """Upper end of the pair_current row, which the pair's straps must carry as well."""
+    if not CORE_CONFIG.is_file():
+        raise DrawError(f"no {CORE_CONFIG}, so the straps cannot be held to the pair_current row")
+    rows = [row for row in tomllib.loads(CORE_CONFIG.read_text()).get("spec", [])
+            if row.get("name") == "pair_current"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise DrawError(f"{CORE_CONFIG} has no single pair_current row with a max")
+    return float(rows[0]["max"])
+
+
+def cut_grid(shape, size, space, enclosure):
+    """Cuts across and along a box. A thin bar takes one row with the least side
+    enclosure (V1.c, Vn.c), as long as the ends keep the full one (V1.c1, Vn.c1)."""
+    counts = []
+    for extent, across in ((shape.width(), shape.height()), (shape.height(), shape.width())):
+        count = math.floor((extent - 2 * enclosure + space) / (size + space) + 1e-9)
+        if count < 1 and size < 0.4 and extent >= size + 0.02 and across >= size + 2 * enclosure:
+            count = 1
+        counts.append(count)
+    return counts
+
+
+def cut_count(shape, lower, upper):
+    """Cuts of the thinnest level of a stack over one box."""
+    low, high = sorted((METALS.index(lower), METALS.index(upper)))
+    counts = []
+    for level in range(low, high):
+        _, size, space, below, above = CUTS[level]
+        nx, ny = cut_grid(shape, size, space, max(below, above))
+        counts.append(nx * ny)
+    return min(counts)
 
 
 class Cell:
@@ -173,17 +248,9 @@ class Cell:
         return pads
 
     def cuts(self, shape, layer, size, space, enclosure):
-        # A thin bar takes one row with the least side enclosure (V1.c, Vn.c), as
-        # long as the ends keep the full one (V1.c1, Vn.c1).
-        counts = []
-        for extent, across in ((shape.width(), shape.height()), (shape.height(), shape.width())):
-            count = math.floor((extent - 2 * enclosure + space) / (size + space) + 1e-9)
-            if count < 1 and size < 0.4 and extent >= size + 0.02 and across >= size + 2 * enclosure:
-                count = 1
-            if count < 1:
-                raise DrawError(f"{self.name}: no room for a {size} um cut in {shape}")
-            counts.append(count)
-        nx, ny = counts
+        nx, ny = cut_grid(shape, size, space, enclosure)
+        if min(nx, ny) < 1:
+            raise DrawError(f"{self.name}: no room for a {size} um cut in {shape}")
         x0 = snap(shape.center().x - (nx * size + (nx - 1) * space) / 2)
         y0 = snap(shape.center().y - (ny * size + (ny - 1) * space) / 2)
         shapes = self.cell.shapes(self.layout.layer(*layer))
@@ -203,6 +270,10 @@ class Cell:
             if net in names:
                 self.label(names[net], metal, shape.transformed(trans))
         return trans
+
+    def label_all(self, rows):
+        for net, metal, shape in rows:
+            self.label(net, metal, shape)
 
     def label(self, net, metal, shape):
         self.labels.append((net, metal, shape))
@@ -319,25 +390,31 @@ class Device:
 
 
 # DEVICE GROUPS
-def npn_column(cell, device, count, x, y, emitter, collector, base):
-    """Units stacked at one pitch. Emitter and collector go up to Metal3 straps, the
-    base out to the left onto a Metal2 strap, all given as (left, right) from x."""
+def npn_column(cell, device, count, x, y, emitter, collector, base, upper="Metal3", base_upper="Metal2"):
+    """Units stacked at one pitch. Emitter and collector go up to straps on Metal3 (or
+    up to metal upper), the base out to the left onto a strap on Metal2 (or up to
+    base_upper), all given as (left, right) from x. Returns the fewest cuts of a unit's
+    emitter and collector joints as well."""
     units = [cell.place(device, x, y + k * NPN_PITCH) for k in range(count)]
+    fewest = {"E": math.inf, "C": math.inf}
     for unit in units:
         _, bar = unit["E"]
-        cell.stack(box(x + emitter[0], bar.bottom, x + emitter[1], bar.top), "Metal2", "Metal3")
+        joint = box(x + emitter[0], bar.bottom, x + emitter[1], bar.top)
+        cell.stack(joint, "Metal2", upper)
+        fewest["E"] = min(fewest["E"], cut_count(joint, "Metal2", upper))
         _, bar = unit["C"]
         cell.stack(bar, "Metal1", "Metal2")
-        cell.stack(box(max(bar.left, x + collector[0]), bar.bottom, min(bar.right, x + collector[1]), bar.top),
-                   "Metal2", "Metal3")
+        joint = box(max(bar.left, x + collector[0]), bar.bottom, min(bar.right, x + collector[1]), bar.top)
+        cell.stack(joint, "Metal2", upper)
+        fewest["C"] = min(fewest["C"], cut_count(bar, "Metal1", "Metal2"), cut_count(joint, "Metal2", upper))
         _, bar = unit["B"]
         cell.rect("Metal1", box(x + base[0], bar.bottom, bar.left, bar.top))
         middle = bar.center().y
-        cell.stack(box(x + base[0], middle - 0.22, x + base[1], middle + 0.22), "Metal1", "Metal2")
+        cell.stack(box(x + base[0], middle - 0.22, x + base[1], middle + 0.22), "Metal1", base_upper)
 
     bottom = y + device.bbox.bottom
     top = y + (count - 1) * NPN_PITCH + device.bbox.top
-    return units, bottom, top
+    return units, bottom, top, fewest
 
 
 def substrate_tie(cell, x, bottom, top, bridge=None):
@@ -470,6 +547,64 @@ def rppd_bar(cell, w, l, x, y):
     return cell.place(Device(cell.layout, "rppd", w=f"{w}u", l=f"{l}u", b=0), x, y)
 
 
+def short(cell, bar):
+    """Both heads of a dummy bar joined on Metal2, which LVS drops."""
+    low, high = bar["1"][1], bar["2"][1]
+    cell.stack(low, "Metal1", "Metal2")
+    cell.stack(high, "Metal1", "Metal2")
+    cell.rect("Metal2", box(low.left, low.bottom, low.right, high.top))
+
+
+def jumper(cell, net, pin, target, metal, target_metal, grow=0.0):
+    """From a Metal1 pin along metal at the pin's height onto the strap target."""
+    cell.via(net, pin, "Metal1", metal)
+    low, high = pin.bottom - grow, pin.top + grow
+    cell.wire(net, metal, box(min(pin.left, target.left), low, max(pin.right, target.right), high))
+    cell.via(net, box(target.left, low, target.right, high), target_metal, metal)
+
+
+def stacked(cell, shape, lower, upper, ends=True):
+    """One strap on every metal from lower to upper, joined by cuts at both ends
+    unless the units along it join them."""
+    for level in range(METALS.index(lower), METALS.index(upper) + 1):
+        cell.rect(METALS[level], shape)
+    if not ends:
+        return shape
+    end = 1.0
+    if shape.height() >= shape.width():
+        ends = (box(shape.left, shape.bottom, shape.right, shape.bottom + end),
+                box(shape.left, shape.top - end, shape.right, shape.top))
+    else:
+        ends = (box(shape.left, shape.bottom, shape.left + end, shape.top),
+                box(shape.right - end, shape.bottom, shape.right, shape.top))
+    for part in ends:
+        cell.stack(part, lower, upper)
+    return shape
+
+
+def head_joint(cell, name, pin, outward, upper, current):
+    """Cuts from a resistor head up to metal upper, one row over the head's contacts
+    and one on a Metal1 tab beyond it, checked for current."""
+    if outward > 0:
+        joint = box(pin.left, pin.bottom, pin.right, pin.top + VIA_PITCH)
+    else:
+        joint = box(pin.left, pin.bottom - VIA_PITCH, pin.right, pin.top)
+    cell.stack(joint, "Metal1", upper)
+    carry(f"{name} cuts to {upper}", current, cuts=cut_count(joint, "Metal1", upper))
+
+    # The tab's row draws its half through the head's own Metal1
+    carry(f"{name} head edge", current / 2, ["Metal1"], pin.width())
+    return joint
+
+
+def lower_end(shape, depth=1.0):
+    return box(shape.left, shape.bottom, shape.right, shape.bottom + depth)
+
+
+def upper_end(shape, depth=1.0):
+    return box(shape.left, shape.top - depth, shape.right, shape.top)
+
+
 # BLOCKS
 def column_straps(device):
     """Emitter and collector strap spans over a column of this npn13G2, from its origin."""
@@ -509,36 +644,40 @@ def darlington(layout, labelled=True):
     plan = pair_plan(layout)
     q1, q2, q2_x, q3_x = plan["q1"], plan["q2"], plan["q2_x"], plan["q3_x"]
     port, rail = plan["port"], plan["rail"]
+    units1, units2 = PAIR["q1"][1], PAIR["q2"][1]
+    i1, i2 = CURRENTS["i1"], max(CURRENTS["ie2"], pair_window())
 
     # Q1 AND Q2 COLUMNS
-    # Emitters and collectors on Metal3 straps over each column, bases on Metal2 to
-    # the left. The RF straps run down to the port edge.
+    # Emitters and collectors on straps over each column, bases on straps of Metal2
+    # to Metal4 to the left. Q2's straps are doubled on Metal4. The RF straps run down
+    # to the port edge.
     e1_span, vc1_span = column_straps(q1)
     e2_span, c2_span = column_straps(q2)
-    _, bottom, top1 = npn_column(cell, q1, PAIR["q1"][1], 0.0, 0.0, e1_span, vc1_span, BASE_STRAP)
-    _, _, top2 = npn_column(cell, q2, PAIR["q2"][1], q2_x, 0.0, e2_span, c2_span, BASE_STRAP)
+    _, bottom, top1, q1_cuts = npn_column(cell, q1, units1, 0.0, 0.0, e1_span, vc1_span, BASE_STRAP)
+    _, _, top2, q2_cuts = npn_column(cell, q2, units2, q2_x, 0.0, e2_span, c2_span, BASE_STRAP, upper="Metal4")
     ties = [substrate_tie(cell, q1.bbox.right + 0.15, bottom, top1, bridge=q1.bbox.right),
             substrate_tie(cell, q2_x + q2.bbox.right + 0.15, bottom, top2, bridge=q2_x + q2.bbox.right)]
 
-    b1 = cell.rect("Metal2", box(BASE_STRAP[0], port, BASE_STRAP[1], top1 - 3.0))
+    b1 = stacked(cell, box(BASE_STRAP[0], port, BASE_STRAP[1], top1 - 3.0), "Metal2", "Metal4")
     e1 = cell.rect("Metal3", box(e1_span[0], port, e1_span[1], top1))
     e1_port = cell.rect("Metal3", box(e1_span[0], port, vc1_span[1], bottom - 0.6))
-    e2 = cell.rect("Metal3", box(q2_x + e2_span[0], port, q2_x + e2_span[1], top2))
-    c2 = cell.rect("Metal3", box(q2_x + c2_span[0], bottom - 3.5, q2_x + c2_span[1], top2))
+    e2 = stacked(cell, box(q2_x + e2_span[0], port, q2_x + e2_span[1], top2), "Metal3", "Metal4", ends=False)
+    c2 = stacked(cell, box(q2_x + c2_span[0], bottom - 3.5, q2_x + c2_span[1], top2), "Metal3", "Metal4", ends=False)
 
     # Q2's collectors meet the cascode emitters below the columns, clear of the ports
     e3_span, _ = column_straps(plan["q3"])
-    c2_join = cell.rect("Metal3", box(c2.left, bottom - 3.5, q3_x + e3_span[1], bottom - 0.3))
+    c2_join = stacked(cell, box(c2.left, bottom - 3.5, q3_x + e3_span[1], bottom - 0.3), "Metal3", "Metal4",
+                      ends=False)
 
     # SERIES BASE RESISTOR AT THE PORT EDGE
     rb2 = cell.place(Device(layout, "rsil", w=f"{PAIR['rb2'][0]}u", l=f"{PAIR['rb2'][1]}u"),
                      q2_x + BASE_STRAP[0], bottom - 2.6)
     inner, outer = rb2["2"][1], rb2["1"][1]
     cell.stack(box(q2_x + BASE_STRAP[0], inner.bottom, q2_x + BASE_STRAP[1], inner.top), "Metal1", "Metal2")
-    b2 = cell.rect("Metal2", box(q2_x + BASE_STRAP[0], inner.bottom, q2_x + BASE_STRAP[1], top2 - 3.0))
+    b2 = stacked(cell, box(q2_x + BASE_STRAP[0], inner.bottom, q2_x + BASE_STRAP[1], top2 - 3.0), "Metal2", "Metal4")
     stub_right = q2_x + e2_span[0] - 0.6
     cell.stack(box(outer.left, outer.bottom, stub_right, outer.top), "Metal1", "Metal2")
-    b2x = cell.rect("Metal2", box(outer.left, port, stub_right, outer.top))
+    b2x = stacked(cell, box(outer.left, port, stub_right, outer.top), "Metal2", "Metal4")
 
     # BASE-EMITTER CAPACITORS OVER THE COLUMNS
     # The bottom plates drop onto the emitter straps, the top plates leave on a
@@ -546,7 +685,7 @@ def darlington(layout, labelled=True):
     cx2 = cell.place(Device(layout, "cmim", w=f"{PAIR['cx2']}u", l=f"{PAIR['cx2']}u"), q2_x - 6.2, 8.0)
     plate = mim_box(cx2)
     cell.stack(box(q2_x + e2_span[0] + 0.1, plate.bottom + 0.4, q2_x + e2_span[1] - 0.1, plate.top - 1.6),
-               "Metal3", "Metal5")
+               "Metal4", "Metal5")
     top_plate_tab(cell, cx2["top"][1], plate, "bottom", q2_x - 4.8, "Metal2")
     if PAIR["cx1"]:
         cx1_y = 8.0 if -5.8 + PAIR["cx1"] + 1.2 <= cx2["bottom"][1].left - 0.6 else cx2["bottom"][1].top + 5.0
@@ -556,43 +695,84 @@ def darlington(layout, labelled=True):
         top_plate_tab(cell, cx1["top"][1], plate, "bottom", -4.8, "Metal2")
 
     # EMITTER AND COLLECTOR RESISTORS ABOVE Q1
-    re1 = rppd_bar(cell, PAIR["re1"][0], PAIR["re1"][1], e1_span[0] - 0.6, top1 + 1.0)
-    rc1 = rppd_bar(cell, PAIR["rc1"][0], PAIR["rc1"][1], vc1_span[0], top1 + 1.0)
-    pin = re1["1"][1]
-    cell.rect("Metal3", box(e1_span[0], top1, e1_span[1], pin.top))
-    cell.stack(box(max(pin.left, e1_span[0]), pin.bottom, min(pin.right, e1_span[1]), pin.top), "Metal1", "Metal3")
-    pin = rc1["1"][1]
-    cell.stack(box(max(pin.left, vc1_span[0]), pin.bottom, min(pin.right, vc1_span[1]), pin.top), "Metal1", "Metal3")
+    # Each head joins its strap through two rows of cuts, the second on a tab
+    # beyond the head.
+    re1 = rppd_bar(cell, PAIR["re1"][0], PAIR["re1"][1], e1_span[0] + 0.2, top1 + 1.5)
+    rc1 = rppd_bar(cell, PAIR["rc1"][0], PAIR["rc1"][1], vc1_span[0], top1 + 1.5)
+    for name, pin in (("e1", re1["1"][1]), ("vc1", rc1["1"][1])):
+        span = e1_span if name == "e1" else vc1_span
+        if pin.left < span[0] or pin.right > span[1]:
+            raise DrawError(f"darlington: the resistor head on {name} overhangs its strap")
+    joint = head_joint(cell, "R_E1 to e1", re1["1"][1], -1, "Metal3", i1)
+    cell.rect("Metal3", box(e1_span[0], top1, e1_span[1], joint.top))
+    joint = head_joint(cell, "R_C1 to vc1", rc1["1"][1], -1, "Metal3", CURRENTS["ic1"])
 
     # SUPPLY RAILS ABOVE THE COLUMNS
-    # VDD on Metal2 under VSS on Metal1, both running on into the cascode.
+    # VDD on Metal2 under VSS on Metal1, both running on into the cascode. R_E1
+    # reaches VSS on Metal1 under VDD and on Metal3 over it.
     vdd = cell.rect("Metal2", box(BASE_STRAP[0], rail, q3_x + BASE_STRAP[0], rail + 1.5))
     vss = cell.rect("Metal1", box(BASE_STRAP[0], rail + 2.0, q3_x + BASE_STRAP[0], rail + 3.5))
     pin = re1["2"][1]
+    joint = head_joint(cell, "R_E1 to vss", pin, 1, "Metal3", i1)
     cell.rect("Metal1", box(pin.left, pin.bottom, pin.right, vss.top))
+    landing = box(pin.left, vss.bottom + 0.2, pin.right, vss.top - 0.2)
+    cell.rect("Metal3", box(pin.left, joint.bottom, pin.right, landing.top))
+    cell.stack(landing, "Metal3", "Metal1")
+    carry("R_E1 to vss, Metal3", i1, ["Metal3"], pin.width())
+    carry("R_E1 to vss, cuts at the rail", i1, cuts=cut_count(landing, "Metal3", "Metal1"))
     pin = rc1["2"][1]
-    cell.stack(pin, "Metal1", "Metal2")
+    joint = head_joint(cell, "R_C1 to vdd", pin, 1, "Metal2", CURRENTS["ic1"])
     cell.rect("Metal2", box(pin.left, pin.bottom, pin.right, vdd.top))
+    carry("R_C1 to vdd, Metal2", CURRENTS["ic1"], ["Metal2"], pin.width())
     for tie in ties:
         cell.rect("Metal1", box(tie.left, tie.top, tie.right, vss.top))
 
     # VC1 DECOUPLING ABOVE THE RAILS
+    # Its bottom plate comes down onto e2 over the shortest way, a riser on Metal3
+    # and Metal5 from the top of Q2's column. The core's Metal4 tracks cross the
+    # riser, so its upper joint lies under the plate, above them.
     cvc1 = cell.place(Device(layout, "cmim", w=f"{PAIR['cvc1']}u", l=f"{PAIR['cvc1']}u"), plan["cvc1_x"], plan["cvc1"])
     middle = (vc1_span[0] + vc1_span[1]) / 2
     pad = top_plate_tab(cell, cvc1["top"][1], mim_box(cvc1), "bottom", middle, "Metal3")
     vc1 = cell.rect("Metal3", box(vc1_span[0], bottom, vc1_span[1], pad.top))
-    bottom_plate_tab(cell, cvc1["bottom"][1], "bottom", q2_x + 1.0, "Metal1")
+    plate_bottom = cvc1["bottom"][1].bottom
+    riser = box(e2.left, top2 - 1.0, e2.right, plate_bottom + 1.0)
+    cell.rect("Metal3", riser)
+    cell.rect("Metal5", riser)
+    cell.stack(box(e2.left, top2 - 1.0, e2.right, top2), "Metal4", "Metal5")
+    cell.stack(box(e2.left, plate_bottom - 1.0, e2.right, plate_bottom + 1.0), "Metal3", "Metal5")
 
-    # LABELS
-    cell.label("b1", "Metal2", box(b1.left, b1.bottom, b1.right, b1.bottom + 1.0))
-    cell.label("e1", "Metal3", box(e1_port.left, e1_port.bottom, e1_port.right, e1_port.bottom + 1.0))
-    cell.label("b2x", "Metal2", box(b2x.left, b2x.bottom, b2x.right, b2x.bottom + 1.0))
-    cell.label("e2", "Metal3", box(e2.left, e2.bottom, e2.right, e2.bottom + 1.0))
-    cell.label("c2", "Metal3", c2_join)
-    cell.label("vdd", "Metal2", vdd)
-    cell.label("vss", "Metal1", vss)
-    cell.label("vc1", "Metal3", box(vc1.left, top1 - 1.0, vc1.right, top1))
-    cell.label("b2", "Metal2", box(b2.left, b2.top - 1.0, b2.right, b2.top))
+    # CURRENT CHECKS
+    carry("b1 strap", CURRENTS["ib1"], ["Metal2", "Metal3", "Metal4"], b1.width())
+    carry("b2 strap", CURRENTS["ib2"], ["Metal2", "Metal3", "Metal4"], b2.width())
+    carry("e1 strap", i1, ["Metal3"], e1.width())
+    carry("vc1 strap", CURRENTS["ic1"], ["Metal3"], vc1.width())
+    carry("e2 strap", i2, ["Metal3", "Metal4"], e2.width())
+    carry("c2 strap over Q2", i2, ["Metal3", "Metal4"], c2.width())
+    carry("c2 join", i2, ["Metal3", "Metal4"], c2_join.height())
+    carry("Q1 unit emitter cuts", i1 / units1, cuts=q1_cuts["E"])
+    carry("Q1 unit collector cuts", CURRENTS["ic1"] / units1, cuts=q1_cuts["C"])
+    carry("Q2 unit emitter cuts", i2 / units2, cuts=q2_cuts["E"])
+    carry("Q2 unit collector cuts", i2 / units2, cuts=q2_cuts["C"])
+
+    # STRAPS TO THE PORTS
+    # Metals, width and length from the port edge to the farthest unit
+    STRAPS["b1"] = (("Metal2", "Metal3", "Metal4"), b1.width(), b1.height())
+    STRAPS["e1"] = (("Metal3",), e1.width(), e1.height())
+    STRAPS["b2x"] = (("Metal2", "Metal3", "Metal4"), b2.width(), b2.top - port)
+    STRAPS["e2"] = (("Metal3", "Metal4"), e2.width(), e2.height())
+
+    cell.label_all([
+        ("b1", "Metal2", lower_end(b1)),
+        ("e1", "Metal3", lower_end(e1_port)),
+        ("b2x", "Metal2", lower_end(b2x)),
+        ("e2", "Metal3", lower_end(e2)),
+        ("c2", "Metal3", c2_join),
+        ("vdd", "Metal2", vdd),
+        ("vss", "Metal1", vss),
+        ("vc1", "Metal3", box(vc1.left, top1 - 1.0, vc1.right, top1)),
+        ("b2", "Metal2", upper_end(b2)),
+    ])
     return cell
 
 
@@ -605,11 +785,18 @@ def cascode(layout, labelled=True):
     # Q3 COLUMN
     # Placed beside Q2, whose collector strap meets this emitter strap (c2) below the
     # columns. The collector strap runs down to the port edge beside e2.
+    units = PAIR["q3"][1]
+    i2 = max(CURRENTS["ic2"], pair_window())
     c2_span, col_span = column_straps(q3)
-    _, bottom, top = npn_column(cell, q3, PAIR["q3"][1], 0.0, 0.0, c2_span, col_span, BASE_STRAP)
+    _, bottom, top, cuts = npn_column(cell, q3, units, 0.0, 0.0, c2_span, col_span, BASE_STRAP, upper="Metal4")
     tie = substrate_tie(cell, q3.bbox.right + 0.15, bottom, top, bridge=q3.bbox.right)
-    c2 = cell.rect("Metal3", box(c2_span[0], bottom - 3.5, c2_span[1], top))
-    col = cell.rect("Metal3", box(col_span[0], port, col_span[1], top))
+    c2 = stacked(cell, box(c2_span[0], bottom - 3.5, c2_span[1], top), "Metal3", "Metal4")
+    col = stacked(cell, box(col_span[0], port, col_span[1], top), "Metal3", "Metal4")
+    carry("c2 strap over Q3", i2, ["Metal3", "Metal4"], c2.width())
+    carry("col strap", i2, ["Metal3", "Metal4"], col.width())
+    carry("Q3 unit emitter cuts", i2 / units, cuts=cuts["E"])
+    carry("Q3 unit collector cuts", i2 / units, cuts=cuts["C"])
+    STRAPS["col"] = (("Metal3", "Metal4"), col.width(), col.height())
 
     # BASE FEED AND DAMPED DECOUPLING ABOVE THE COLUMN
     rcb = rppd_bar(cell, PAIR["rcb"][0], PAIR["rcb"][1], -3.3, top + 1.0)
@@ -627,6 +814,7 @@ def cascode(layout, labelled=True):
     pin = rcb["2"][1]
     cell.stack(pin, "Metal1", "Metal2")
     cell.rect("Metal2", box(pin.left, pin.bottom, pin.right, vdd.top))
+    carry("R_cb to vdd, cuts", CURRENTS["icb"], cuts=cut_count(pin, "Metal1", "Metal2"))
 
     # DECOUPLING ABOVE VC1'S
     # Its top plate comes down to the damping resistor under the VC1 capacitor, and
@@ -645,13 +833,17 @@ def cascode(layout, labelled=True):
         raise DrawError("cascode: the two decoupling plates do not overlap enough to be joined")
     cell.rect("Metal5", box(left, below, right, cdec["bottom"][1].bottom))
 
-    # LABELS
-    cell.label("col", "Metal3", box(col.left, col.bottom, col.right, col.bottom + 1.0))
-    cell.label("c2", "Metal3", box(c2.left, c2.bottom, c2.right, c2.bottom + 1.0))
-    cell.label("icb", "Metal2", box(icb.left, icb.top - 1.0, icb.right, icb.top))
-    cell.label("vdd", "Metal2", vdd)
-    cell.label("vss", "Metal1", vss)
-    cell.label("vcb_dec", "Metal3", box(vcb_dec.left, vcb_dec.top - 1.0, vcb_dec.right, vcb_dec.top))
+    carry("icb strap", CURRENTS["icb"], ["Metal2"], icb.width())
+    carry("R_cb to vdd, Metal2", CURRENTS["icb"], ["Metal2"], pin.width())
+
+    cell.label_all([
+        ("col", "Metal3", lower_end(col)),
+        ("c2", "Metal3", lower_end(c2)),
+        ("icb", "Metal2", upper_end(icb)),
+        ("vdd", "Metal2", vdd),
+        ("vss", "Metal1", vss),
+        ("vcb_dec", "Metal3", upper_end(vcb_dec)),
+    ])
     return cell
 
 
@@ -758,14 +950,15 @@ def detector(layout, labelled=True):
     cell.rect("Metal1", box(tie.left, -13.0, tie.right, tie.bottom))
     cell.rect("Metal1", box(vss_drop.left, -13.0, vss_drop.right, vss_drop.bottom))
 
-    # LABELS
-    cell.label("rf", "Metal3", rf)
-    cell.label("vdet", "Metal3", vdet)
-    cell.label("ndet", "Metal1", ndet)
-    cell.label("vdd", "Metal2", vdd)
-    cell.label("vss", "Metal1", vss)
-    cell.label("b", "Metal2", box(b.left, b.top - 1.0, b.right, b.top))
-    cell.label("e", "Metal3", box(e.left, e.bottom, e.right, e.bottom + 1.0))
+    cell.label_all([
+        ("rf", "Metal3", rf),
+        ("vdet", "Metal3", vdet),
+        ("ndet", "Metal1", ndet),
+        ("vdd", "Metal2", vdd),
+        ("vss", "Metal1", vss),
+        ("b", "Metal2", upper_end(b)),
+        ("e", "Metal3", lower_end(e)),
+    ])
     return cell
 
 
@@ -857,7 +1050,6 @@ def bias(layout, labelled=True):
     # face Q1 and Q2 across the right edge.
     rx = 104.0
     rhc = rppd_bar(cell, REPLICA["rhc"][0], REPLICA["rhc"][1], rx, 3.0)
-    roffset = rppd_bar(cell, REPLICA["roffset"][0], REPLICA["roffset"][1], rx + 2.5, 3.0)
     feed_w, feed_l = REPLICA["rfeed"]
     string_x = rx + 11.0
     bars = [rppd_bar(cell, feed_w, feed_l, string_x + 1.5 * k, 3.0) for k in range(14)]
@@ -871,7 +1063,7 @@ def bias(layout, labelled=True):
     xh = string_x + 1.5 * 16 + 5.5
     xr = xh + helper.bbox.right + 10.5 - npn.bbox.right
     npn_column(cell, helper, 8, xh, 5.0, he, hc, (-5.5, -3.5))
-    _, bottom, top = npn_column(cell, npn, 8, xr, 5.0, (-0.9, 0.1), (0.4, 0.9), (-5.5, -3.5))
+    _, bottom, top, _ = npn_column(cell, npn, 8, xr, 5.0, (-0.9, 0.1), (0.4, 0.9), (-5.5, -3.5))
     ties = [substrate_tie(cell, column + device.bbox.right + 0.15, bottom, top, bridge=column + device.bbox.right)
             for column, device in ((xh, helper), (xr, npn))]
     replica_right = xr + 4.5
@@ -895,25 +1087,15 @@ def bias(layout, labelled=True):
     base_line = cell.wire("reference_base", "Metal2", box(top_pin.left, top_pin.bottom, xr - 3.5, top_pin.top))
     cell.via("reference_base", box(xh + he[0], top_pin.bottom, xh + he[1], top_pin.top), "Metal2", "Metal3")
 
-    # Offset resistor to the reference emitters, collector resistor to the helper collectors
-    pin = roffset["2"][1]
-    cell.via("reference_emitter", pin, "Metal1", "Metal4")
-    cell.wire("reference_emitter", "Metal4", box(pin.left, pin.bottom - 0.1, xr + 0.1, pin.top + 0.1))
-    cell.via("reference_emitter", box(xr - 0.9, pin.bottom - 0.1, xr + 0.1, pin.top + 0.1), "Metal3", "Metal4")
-    pin = rhc["1"][1]
-    cell.via("helper_collector", box(pin.left, pin.bottom, pin.right, pin.top), "Metal1", "Metal4")
-    cell.wire("helper_collector", "Metal4", box(pin.left, pin.bottom - 0.1, xh + hc[1], pin.top + 0.1))
-    cell.via("helper_collector", box(xh + hc[0], pin.bottom - 0.1, xh + hc[1], pin.top + 0.1), "Metal3", "Metal4")
+    # Collector resistor to the helper collectors
+    jumper(cell, "helper_collector", rhc["1"][1], helper_collector, "Metal4", "Metal3", grow=0.1)
 
     # Feed string: alternate ends joined on Metal1, the short bar last
     for index in range(len(helper_string) - 1):
         end = "2" if index % 2 == 0 else "1"
         first, second = helper_string[index][end][1], helper_string[index + 1][end][1]
         cell.rect("Metal1", first + second)
-    pin = last["1"][1]
-    cell.via("helper_base", pin, "Metal1", "Metal4")
-    cell.wire("helper_base", "Metal4", box(pin.left, pin.bottom, xh - 3.5, pin.top))
-    cell.via("helper_base", box(xh - 5.5, pin.bottom, xh - 3.5, pin.top), "Metal2", "Metal4")
+    jumper(cell, "helper_base", last["1"][1], helper_base, "Metal4", "Metal2")
     feed_pin = rfeed["1"][1] + helper_string[0]["1"][1]
     cell.rect("Metal1", feed_pin)
     feed_node = ("Metal1", feed_pin)
@@ -925,14 +1107,11 @@ def bias(layout, labelled=True):
     vss_rail = cell.wire("vss", "Metal1", box(0.0, -2.0, replica_right, -1.0))
     for tie in ties:
         cell.rect("Metal1", box(tie.left, -1.0, tie.right, tie.bottom))
-    for bar in (roffset, re1r, *dummies):
+    for bar in (re1r, *dummies):
         pin = bar["1"][1]
         cell.rect("Metal1", box(pin.left, -1.0, pin.right, pin.top))
     for dummy in dummies:
-        low, high = dummy["1"][1], dummy["2"][1]
-        cell.stack(low, "Metal1", "Metal2")
-        cell.stack(high, "Metal1", "Metal2")
-        cell.rect("Metal2", box(low.left, low.bottom, low.right, high.top))
+        short(cell, dummy)
 
     # NMOS ROW
     # Mirrored, so the gates face the channel above and the substrate tie lies below.
@@ -975,9 +1154,9 @@ def bias(layout, labelled=True):
 
     # CHANNEL
     # One Metal4 track per net, joined by Metal3 drops to the rows above and below.
-    channel_nets = ["vss", "feed", "reference_collector", "reference_base", "icb", "nbuf", "ndet", "detector_feed",
-                    "test_mid", "start_tail", "start", "ncb", "test_off", "test", "en", "pbias", "ptat_base",
-                    "ptat_collector", "vdd"]
+    channel_nets = ["vss", "feed", "reference_collector", "reference_base", "icb", "nbuf", "ndet", "reference_emitter",
+                    "detector_feed", "test_mid", "start_tail", "start", "ncb", "test_off", "test", "en", "pbias",
+                    "ptat_base", "ptat_collector", "vdd"]
     wide = {"vss": 1.0, "vdd": 1.0}
     tracks, level = {}, 66.0
     for net in channel_nets:
@@ -1030,19 +1209,25 @@ def bias(layout, labelled=True):
     cell.wire("ptat_base", "Metal3", box(straps["ptat_base"].left, ptat_base_line.bottom, straps["ptat_base"].right,
                                          straps["ptat_base"].top))
 
-    # Loop resistor in three bars beside the emitter strap
-    loop = [rppd_bar(cell, 2.0, 23.0, array_right + 1.5 + 3.0 * k, array_y + 2.0) for k in range(3)]
-    for first, second, end in ((0, 1, "1"), (1, 2, "2")):
-        cell.rect("Metal1", loop[first][end][1] + loop[second][end][1])
-    pin = loop[0]["2"][1]
-    cell.via("ptat_emitter", pin, "Metal1", "Metal4")
-    cell.wire("ptat_emitter", "Metal4", box(straps["ptat_emitter"].left, pin.bottom, pin.right, pin.top))
-    cell.via("ptat_emitter", box(straps["ptat_emitter"].left, pin.bottom, straps["ptat_emitter"].right, pin.top),
-             "Metal3", "Metal4")
-    pin = loop[2]["1"][1]
-    cell.via("vss", pin, "Metal1", "Metal2")
-    cell.wire("vss", "Metal2", box(straps["vss"].left, pin.bottom, pin.right, pin.top))
-    cell.via("vss", box(straps["vss"].left, pin.bottom, straps["vss"].right, pin.top), "Metal2", "Metal3")
+    # LOOP AND OFFSET RESISTORS
+    # xroffset stands beside the three loop bars in their length, so their ratio
+    # holds over the sheet and head resistance, and a shorted dummy bar closes each
+    # end of the row. 1 % of that ratio moves I2 by about 5 %.
+    loop_w, loop_l = REPLICA["rloop"]
+    offset_w, offset_l = REPLICA["roffset"]
+    if offset_l != loop_l:
+        raise DrawError(f"bias: xroffset is {offset_l} um long, the loop bars {loop_l} um")
+    row_x, row_y = array_right + 1.5, array_y + 2.0
+    ends = [rppd_bar(cell, loop_w, loop_l, row_x, row_y), rppd_bar(cell, loop_w, loop_l, row_x + 15.0, row_y)]
+    loop = [rppd_bar(cell, loop_w, loop_l, row_x + 3.0 * (k + 1), row_y) for k in range(3)]
+    roffset = rppd_bar(cell, offset_w, offset_l, snap(row_x + 12.0 + (loop_w - offset_w) / 2), row_y)
+    for first, second, end in ((loop[0], loop[1], "1"), (loop[1], loop[2], "2"), (loop[2], roffset, "1"),
+                               (roffset, ends[1], "1")):
+        cell.rect("Metal1", first[end][1] + second[end][1])
+    for bar in ends:
+        short(cell, bar)
+    jumper(cell, "ptat_emitter", loop[0]["2"][1], straps["ptat_emitter"], "Metal4", "Metal3")
+    jumper(cell, "vss", loop[2]["1"][1], straps["vss"], "Metal2", "Metal3")
 
     # Ramp capacitor over the QB rows at the emitter strap
     cramp = cell.place(Device(layout, "cmim", w="31u", l="31u"), straps["ptat_emitter"].right - 30.0,
@@ -1067,6 +1252,8 @@ def bias(layout, labelled=True):
         "reference_collector": [(("Metal3", reference_collector), xr + 0.65),
                                 (("Metal3", comp_pad), comp_pad.center().x), (follower["G"], follow_drops[1]),
                                 (p2["xmpr8"]["B"], p2["xmpr8"]["drops"][0])],
+        "reference_emitter": [(("Metal3", reference_emitter), xr - 0.4),
+                              (roffset["2"], roffset["2"][1].center().x)],
         "reference_base": [(("Metal2", base_line), xh - 2.5),
                            (p3["xminject"]["B"], p3["xminject"]["B"][1].left + 0.45)],
         "icb": [row_drop(n, "xmicb", "B", 0)],
@@ -1105,19 +1292,16 @@ def bias(layout, labelled=True):
         elif net in right_ports:
             cell.label(net, "Metal4", box(right - 1.0, track.bottom, right, track.top))
 
-    # LABELS
-    cell.label("b1", "Metal3", box(port_b1.left, port_b1.bottom, port_b1.right, port_b1.bottom + 1.0))
-    cell.label("feed", "Metal1", feed_pin)
-    cell.label("helper_base", "Metal2", box(helper_base.left, helper_base.bottom, helper_base.right,
-                                            helper_base.bottom + 1.0))
-    cell.label("helper_collector", "Metal3", box(helper_collector.left, top - 1.0, helper_collector.right, top))
-    cell.label("reference_base", "Metal2", box(reference_base.left, bottom, reference_base.right, bottom + 1.0))
-    cell.label("reference_emitter", "Metal3", box(reference_emitter.left, bottom, reference_emitter.right,
-                                                  bottom + 1.0))
-    cell.label("reference_collector", "Metal3", box(reference_collector.left, bottom, reference_collector.right,
-                                                    bottom + 1.0))
-    emitter = straps["ptat_emitter"]
-    cell.label("ptat_emitter", "Metal3", box(emitter.left, emitter.top - 1.0, emitter.right, emitter.top))
+    cell.label_all([
+        ("b1", "Metal3", lower_end(port_b1)),
+        ("feed", "Metal1", feed_pin),
+        ("helper_base", "Metal2", lower_end(helper_base)),
+        ("helper_collector", "Metal3", upper_end(helper_collector)),
+        ("reference_base", "Metal2", lower_end(reference_base)),
+        ("reference_emitter", "Metal3", lower_end(reference_emitter)),
+        ("reference_collector", "Metal3", lower_end(reference_collector)),
+        ("ptat_emitter", "Metal3", upper_end(straps["ptat_emitter"])),
+    ])
     cell.anchors = {"replica_right": replica_right, "channel": (66.0, channel_top), "tracks": tracks,
                     "right": right}
     return cell
@@ -1175,8 +1359,25 @@ def lna_core(layout, labelled=True):
     cell.via("vdd", box(6.5, channel_vdd - 0.5, 7.5, channel_vdd + 0.5), "Metal3", "Metal4")
     cell.wire("vdd", "Metal3", box(6.5, vdd.bottom, 7.5, channel_vdd + 0.5))
     cell.via("vdd", box(6.5, vdd.bottom + 0.5, 7.5, vdd.top - 0.5), "Metal2", "Metal3")
-    cell.wire("vss", "Metal3", box(0.75, channel_vss, 1.25, vss.top - 0.5))
-    cell.via("vss", box(0.5, vss.bottom + 0.5, 1.5, vss.top - 0.5), "Metal1", "Metal3")
+    # The bias block's own drop leaves a single cut on the VSS track, so a second
+    # drop beside it takes the current.
+    vss_drop = cell.wire("vss", "Metal3", box(0.5, channel_vss - 0.5, 2.5, vss.top - 0.5))
+    vss_cuts = box(0.5, vss.bottom + 0.5, 2.5, vss.top - 0.5)
+    track_cuts = box(1.5, channel_vss - 0.5, 2.5, channel_vss + 0.5)
+    cell.via("vss", vss_cuts, "Metal1", "Metal3")
+    cell.via("vss", track_cuts, "Metal3", "Metal4")
+
+    # The bias block draws what the pair and the cascode leave of each supply
+    bias_vdd = CURRENTS["vdd"] - CURRENTS["ic1"] - CURRENTS["icb"]
+    bias_vss = CURRENTS["vss"] - CURRENTS["i1"]
+    carry("vdd rail", CURRENTS["vdd"], ["Metal2"], vdd.height())
+    carry("vss rail", CURRENTS["vss"], ["Metal1"], vss.height())
+    carry("vdd drop to the bias channel", bias_vdd, ["Metal3"], 1.0)
+    carry("vdd cuts to the bias channel", bias_vdd,
+          cuts=cut_count(box(6.5, channel_vdd - 0.5, 7.5, channel_vdd + 0.5), "Metal3", "Metal4"))
+    carry("vss drop to the bias channel", bias_vss, ["Metal3"], vss_drop.width())
+    carry("vss cuts to the bias channel", bias_vss, cuts=cut_count(vss_cuts, "Metal1", "Metal3"))
+    carry("vss cuts on the bias track", bias_vss, cuts=cut_count(track_cuts, "Metal3", "Metal4"))
 
     # Risers to the detector pair's rails, left of it
     riser = detectors_x + detectors.cell.dbbox().left - 6.0
@@ -1193,8 +1394,11 @@ def lna_core(layout, labelled=True):
     icb_x = pair_x + plan["q3_x"] + (BASE_STRAP[0] + BASE_STRAP[1]) / 2
     strap_top = [shape for net, _, shape in stage.labels if net == "icb"][0]
     strap_top = strap_top.transformed(db.DCplxTrans(1.0, 0.0, False, pair_x + plan["q3_x"], pair_y))
-    cell.wire("icb", "Metal4", box(edge - 1.0, tracks["icb"] - 0.25, icb_x + 0.25, tracks["icb"] + 0.25))
+    icb = cell.wire("icb", "Metal4", box(edge - 1.0, tracks["icb"] - 0.25, icb_x + 0.25, tracks["icb"] + 0.25))
     cell.drop("icb", ("Metal2", strap_top), icb_x, tracks["icb"])
+    carry("icb track", CURRENTS["icb"], ["Metal4"], icb.height())
+    carry("icb cuts at the track", CURRENTS["icb"],
+          cuts=cut_count(box(icb_x - 0.25, icb.bottom, icb_x + 0.25, icb.top), "Metal3", "Metal4"))
     nbuf = cell.wire("nbuf", "Metal4", box(edge - 1.0, tracks["nbuf"] - 0.25, right, tracks["nbuf"] + 0.25))
     ndet_line = ports["ndet"][1]
     ndet_x = detectors_x + 10.0
@@ -1214,13 +1418,39 @@ def lna_core(layout, labelled=True):
         cell.label(net, "Metal3", box(stub.left, top - 1.0, stub.right, top))
 
     # LABELS
-    cell.label("feed", "Metal3", box(feed.right - 1.0, feed.bottom, feed.right, feed.top))
-    cell.label("nbuf", "Metal4", box(right - 1.0, nbuf.bottom, right, nbuf.top))
-    cell.label("vdd", "Metal2", box(0.0, vdd.bottom, 1.0, vdd.top))
-    cell.label("vss", "Metal1", box(0.0, vss.bottom, 1.0, vss.top))
-    cell.label("icb", "Metal4", box(edge - 1.0, tracks["icb"] - 0.25, edge, tracks["icb"] + 0.25))
-    cell.label("ndet", "Metal4", box(edge - 1.0, tracks["ndet"] - 0.25, edge, tracks["ndet"] + 0.25))
+    # VDD and VSS on both edges
+    cell.label_all([
+        ("feed", "Metal3", box(feed.right - 1.0, feed.bottom, feed.right, feed.top)),
+        ("nbuf", "Metal4", box(right - 1.0, nbuf.bottom, right, nbuf.top)),
+        ("vdd", "Metal2", box(0.0, vdd.bottom, 1.0, vdd.top)),
+        ("vss", "Metal1", box(0.0, vss.bottom, 1.0, vss.top)),
+        ("vdd", "Metal2", box(right - 1.0, rail - 3.5, right, rail + 1.5)),
+        ("vss", "Metal1", box(right - 1.0, rail + 2.0, right, rail + 12.0)),
+        ("icb", "Metal4", box(edge - 1.0, icb.bottom, edge, icb.top)),
+        ("ndet", "Metal4", box(edge - 1.0, tracks["ndet"] - 0.25, edge, tracks["ndet"] + 0.25)),
+    ])
     return cell
+
+
+def strap_series(metals, width, length):
+    """Series L (nH) and R (ohm) of a straight strap drawn on every one of metals.
+    Stacked metals count as one strap as thick as all of them."""
+    thickness = sum(THICKNESS[metal] for metal in metals)
+    millimetres = length / 1000.0
+    inductance = 0.2 * millimetres * (math.log(2 * length / (width + thickness)) + 0.5)
+    resistance = length / width / sum(1.0 / SHEET[metal] for metal in metals)
+    return inductance, resistance
+
+
+def write_straps(path):
+    lines = ["* Written by layout/lna_core.py --straps from the straps it draws; do not edit.",
+             "* Series L and R of each on-core strap from its RF port to the farthest unit."]
+    for port, (metals, width, length) in STRAPS.items():
+        inductance, resistance = strap_series(metals, width, length)
+        drawn = " and ".join([", ".join(metals[:-1]), metals[-1]] if len(metals) > 1 else metals)
+        lines.append(f".param l_strap_{port}={inductance * 1e3:.1f}p r_strap_{port}={resistance:.3f}"
+                     f"   ; {drawn}, {width:.3f} um wide, {length:.2f} um long")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 BLOCKS = {"darlington": darlington, "cascode": cascode, "detector": detector, "detector_pair": detector_pair,
@@ -1231,6 +1461,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the blocks of lna_core from SG13_dev PCells.")
     parser.add_argument("out", type=Path, help="folder for one GDS per block")
     parser.add_argument("blocks", nargs="*", metavar="block", help=f"any of {', '.join(BLOCKS)} (default all)")
+    parser.add_argument("--straps", type=Path, help="write the straps' series L and R as SPICE parameters here")
     args = parser.parse_args()
     for name in args.blocks:
         if name not in BLOCKS:
@@ -1249,6 +1480,17 @@ def main():
         layout.write(str(args.out / f"{name}.gds"))
         area = cell.cell.dbbox()
         print(f"{name}: {area.width():.2f} x {area.height():.2f} um, {area.area():.0f} um2")
+
+    least = min(CHECKS, key=lambda what: CHECKS[what][1] / CHECKS[what][0])
+    current, rating = CHECKS[least]
+    print(f"current checks: {len(CHECKS)} straps and cut arrays carry {MARGIN} times their current or more, "
+          f"the least {rating / current:.2f} times ({least}, {current:.3f} mA)")
+    if args.straps:
+        if set(STRAPS) != {"b1", "e1", "b2x", "e2", "col"}:
+            print("error: --straps needs darlington and cascode drawn", file=sys.stderr)
+            return 1
+        write_straps(args.straps)
+        print(f"wrote {args.straps}")
     return 0
 
 

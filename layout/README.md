@@ -12,7 +12,7 @@ The picture is generated from the drawn GDS by `make layout-picture` (layout/plo
 
 ## Floorplan
 
-The core is 369.9 um wide and 206.8 um tall (76495 um2), as read from the bounding box
+The core is 369.9 um wide and 207.8 um tall (76865 um2), as read from the bounding box
 of the top cell. Coordinates below are in um from its origin, with the left edge at
 x = 0 and the bottom edge at y = -4.0. The bias block fills the left side. Its replica
 (helper, reference, xre1r, xroffset, xrhc and the feed resistors) sits at its lower
@@ -31,18 +31,18 @@ four ports on the top edge.
 | b2x | bottom | 187.62 to 191.9 | -4.0 | Metal2 | 4.28 | Lt |
 | e2 | bottom | 192.5 to 196.105 | -4.0 | Metal3 | 3.605 | ground plane |
 | col | bottom | 216.855 to 220.05 | -4.0 | Metal3 | 3.195 | Ld, Rd, the load capacitor and the buffer |
-| det_a | top | 249.2 to 251.0 | 202.8 | Metal3 | 1.8 | tone divider |
-| vdet_in | top | 274.7 to 276.5 | 202.8 | Metal3 | 1.8 | pin |
-| det_b | top | 316.9 to 318.7 | 202.8 | Metal3 | 1.8 | RFOUT |
-| vdet_out | top | 342.4 to 344.2 | 202.8 | Metal3 | 1.8 | pin |
+| det_a | top | 249.2 to 251.0 | 203.8 | Metal3 | 1.8 | tone divider |
+| vdet_in | top | 274.7 to 276.5 | 203.8 | Metal3 | 1.8 | pin |
+| det_b | top | 316.9 to 318.7 | 203.8 | Metal3 | 1.8 | RFOUT |
+| vdet_out | top | 342.4 to 344.2 | 203.8 | Metal3 | 1.8 | pin |
 | nbuf | right | 369.9 | 71.5 to 72.0 | Metal4 | 0.5 | buffer sink gate |
-| test | left | 0.0 | 79.5 to 80.0 | Metal4 | 0.5 | pin |
-| en | left | 0.0 | 80.5 to 81.0 | Metal4 | 0.5 | pin |
+| test | left | 0.0 | 80.5 to 81.0 | Metal4 | 0.5 | pin |
+| en | left | 0.0 | 81.5 to 82.0 | Metal4 | 0.5 | pin |
 | vdd | left and right | 0.0 and 369.9 | 68.4 to 73.4 | Metal2 | 5.0 | supply |
 | vss | left and right | 0.0 and 369.9 | 73.9 to 83.9 | Metal1 | 10.0 | ground |
 
 The ports b1, e1, e2 and col are the column straps, run on for 5.67 um from the bottom
-of the columns to the edge. Below Q1 the e1 strap widens over the width of both of the
+of the columns to the edge. VDD and VSS are labelled on both edges, on the same rails. Below Q1 the e1 strap widens over the width of both of the
 column's straps and ends 0.6 um short of the vc1 strap. b2x comes down from the series
 resistor xrb2 at the foot of Q2's column. The feed port is the end of a Metal3 line
 along the bottom edge from xrfeed, 2 um left of b1.
@@ -52,7 +52,7 @@ bottom edge its own route (series L and R, shunt C at the core's end) and nbuf a
 
 The supply rails cross the whole core under the bias block's routing channel and
 through the pair's own rails. VDD is 5 um of Metal2 and VSS 10 um of Metal1, each
-rated about 10 mA by the kit's technology LEF (2 and 1 mA/um).
+rated 10 mA, so either edge alone can feed the whole core.
 
 ## Sizes
 
@@ -77,7 +77,8 @@ these entries.
 | `PAIR` | rb2 | xrb2 (R_b2) | rsil 10.0 x 0.5 um |
 | `PAIR` | rdec | xrdec (damping) | rsil 4.0 x 2.0 um |
 | `REPLICA` | rhc | xrhc | rppd 1.0 x 17.63 um |
-| `REPLICA` | roffset | xroffset | rppd 2.0 x 25.01 um |
+| `REPLICA` | roffset | xroffset | rppd 1.84 x 23 um |
+| `REPLICA` | rloop | xrloop1 to xrloop3 | rppd 2.0 x 23 um each |
 | `REPLICA` | re1r | xre1r | rppd 2.4 x 50.27 um |
 | `REPLICA` | helper | xqh1 to xqh8 | 8 units of npn13G2, Nx=3 |
 | `REPLICA` | rfeed | xrfeed, xrhb1 to xrhb13 | rppd 0.5 x 20 um |
@@ -119,12 +120,24 @@ own default is 1 um. LVS compares the two.
   left part of the NMOS row, and the ramp capacitor over the right end of the PTAT
   array. The bottom plate of a MIM drops from its Metal5 plate
   through vias to its strap, and the top plate leaves on a TopMetal1 tab to a pad
-  beside the Metal5 plate. The two decoupling capacitors above the pair share one VSS
-  plate.
-- Q2's emitter (e2), c2 and the cascode's collector (col) carry up to 6 mA. Their
-  straps are 3.6, 3.2 and 3.2 um of Metal3, rated 2 mA/um, and each unit reaches them
-  through at least 7 Via2 cuts of 0.4 mA each. c2 joins Q2 to Q3 below the columns,
-  between e2 and col.
+  beside the Metal5 plate.
+- Q2's emitter (e2), c2 and the cascode's collector (col) run on Metal3 and Metal4
+  together (3.6, 3.2 and 3.2 um wide), with cuts at every unit. c2 joins Q2 to Q3
+  below the columns, between e2 and col.
+- The base straps b1 and b2 (and the b2x stub) are 2 um wide on Metal2, Metal3 and
+  Metal4, joined at both ends. The units reach them on Metal2.
+- Q1's collector decoupling (xcvc1) and the cascode base decoupling (xcdec) share one
+  Metal5 bottom plate, which is e2. It comes down onto the top of Q2's column on a
+  riser of Metal3 and Metal5 over the rails, about 20 um long. The joint to the plate
+  lies under the plate itself, because the core's Metal4 tracks (icb, nbuf, ndet)
+  cross the riser just below it.
+- R_E1 and R_C1 join their straps through two rows of cuts at each head, one over the
+  head's contacts and one on a Metal1 tab beyond it. R_E1 reaches VSS on Metal1 under
+  the VDD rail and on Metal3 over it.
+- xroffset stands in the row of the loop resistors (xrloop1 to xrloop3), in their bar
+  length of 23 um, with a shorted dummy bar at each end of the row. It reaches the
+  reference emitters on its own Metal4 track of the channel. A change of the loop bars'
+  length must be made in xroffset too, and the script stops if the two differ.
 - The detectors are one cell placed twice side by side in one orientation. Each holds a
   shorted dummy npn13G2 at both ends of its follower column and a shorted dummy bar on
   both sides of its divider, which LVS drops. The foot switch xmfoot lies upside down
@@ -133,6 +146,74 @@ own default is 1 um. LVS compares the two.
   top cell lifts the ones it needs under the flattened names, for example
   `xbias_reference_base` and `xdet_in_e`, so every inner net that a bench probes is
   labelled and no two nets share a label.
+
+## Current ratings
+
+The script checks every strap and cut array of the DC branches where it draws them.
+Each must carry 1.5 times its worst DC current at the kit's ratings (11-year averages
+at 105 C): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a cut. A strap
+on several metals counts each of them. A failed check stops the drawing with an
+error, and `make layout` prints the count and the least margin.
+
+The branch currents come from the idle bench at ff_hot on the schematic
+(`signoff sim signoff/lna.toml idle --corner ff_hot --samples 0 --schematic -j 1`),
+run again from its deck with zero-volt sources in series with each branch.
+
+| Branch | Current at ff_hot (mA) |
+|---|---|
+| Q1's emitter, through R_E1 | 2.068 |
+| Q1's collector, through R_C1 | 2.071 |
+| into b1 | 0.001 |
+| into b2x | 0.004 |
+| out of e2 | 5.575 |
+| into col | 5.567 |
+| through R_cb (icb) | 0.261 |
+| into the core's VDD | 2.732 |
+| out of the core's VSS | 2.724 |
+
+The straps of e2, c2 and col are held to the larger of their ff_hot current and the
+upper end of the pair_current row (7.0 mA), which the script reads from
+signoff/lna_core.toml. So the row's window can never pass a current that its straps
+are not rated for. At 7.0 mA these straps carry 1.83 to 2.06 times it.
+
+| Item | Current (mA) | Rated (mA) | Margin |
+|---|---|---|---|
+| e2 strap, Metal3 and Metal4 | 7.0 | 14.42 | 2.06 |
+| c2 and col straps, Metal3 and Metal4 | 7.0 | 12.78 | 1.83 |
+| c2 join below the columns | 7.0 | 12.80 | 1.83 |
+| cuts of each Q2 and Q3 unit | 0.875 | 2.80 | 3.20 |
+| R_E1 heads, 10 cuts each | 2.068 | 4.00 | 1.93 |
+| R_C1 heads, 8 cuts each | 2.071 | 3.20 | 1.55 |
+| R_C1 head's Metal1 edge, half of the current | 1.036 | 1.96 | 1.89 |
+| VDD and VSS rails | 2.73 | 10.0 | 3.66 |
+| VSS cuts onto the bias channel's track | 0.656 | 1.60 | 2.44 |
+| icb cuts at its track | 0.261 | 0.40 | 1.53 |
+
+The table lists the least margins of the 38 checks. The bias block's share of each
+supply is what the pair and the cascode leave of the core's current.
+
+## Straps to the ports
+
+Magic extracts neither the inductance nor the resistance of the straps. The script
+writes both for the straps of b1, e1, b2x, e2 and col to design/straps.sp
+(`python3 layout/lna_core.py build/layout --straps design/straps.sp`), from the
+length of each strap between the port edge and its farthest unit. The inductance is
+0.2 l (ln(2 l / (w + t)) + 0.5) nH for l in mm, where t is the summed thickness of the
+strap's metals, and the resistance uses the sheet resistance of each metal in
+parallel. Both come from the kit's technology LEF. tests/test_straps.py draws the
+straps again and checks the file against them within 3 %.
+
+| Port | Metals | Width (um) | Length (um) | L (pH) | R (ohm) |
+|---|---|---|---|---|---|
+| b1 | Metal2, Metal3, Metal4 | 2.0 | 59.55 | 48.5 | 1.022 |
+| e1 | Metal3 | 4.585 | 62.55 | 46.4 | 1.405 |
+| b2x | Metal2, Metal3, Metal4 | 2.0 | 59.55 | 48.5 | 1.022 |
+| e2 | Metal3, Metal4 | 3.605 | 62.55 | 47.8 | 0.894 |
+| col | Metal3, Metal4 | 3.195 | 62.55 | 49.0 | 1.008 |
+
+b2x is taken as the b2 strap from the port edge to Q2's top unit, since the series
+resistor xrb2 and its stub lie on the same path. The figures are upper bounds, because
+each strap feeds its units along its length.
 
 ## Checks
 
@@ -150,15 +231,15 @@ ring. It measures the space between two wide lines, which the deck's shielded ch
 misses. The kit's main and maximal decks report no LU.b or M1.e error on the drawings
 of those three tests.
 
-The run of `signoff run signoff/lna_core.toml` on 2026-12-24 ended in SIGNOFF PASS on
-the core as drawn here, and `make kit-rules` found no violation of LU.b or of any
-wide-metal rule.
+The run of `signoff run signoff/lna_core.toml` on 2026-12-24, on the core with the pair's
+returns on e2, ended in SIGNOFF PASS, and `make kit-rules` found no violation of LU.b
+or of any wide-metal rule.
 
 | Check | Result |
 |---|---|
 | DRC, main and maximal decks | no violation |
 | LVS | 252 devices and 15 ports match |
-| Extraction | 2444 fF of wiring capacitance, no wire resistance |
+| Extraction | 2538 fF of wiring capacitance, no wire resistance |
 | Fault layout_missing_via | caught by LVS |
 | pair_current | met at tt, ss_cold and ff_hot |
 
@@ -171,7 +252,9 @@ tt,ss_cold,ff_hot --schematic --samples 0` and lie within 0.02 % of them.
 |---|---|---|
 | tt | 4.107 | 4.107 |
 | ss_cold | 2.774 | 2.773 |
-| ff_hot | 5.748 | 5.748 |
+| ff_hot | 5.750 | 5.748 |
+
+The schematic figures are those of the earlier drawing's run and were not repeated.
 
 ## Extracted capacitance of the RF nets
 
@@ -184,10 +267,13 @@ nets runs as two straps side by side over one column of units.
 
 | Net | Total (fF) | To VSS (fF) | Largest coupling (fF) |
 |---|---|---|---|
-| b1 | 23.9 | 13.5 | 8.3 to e1 |
-| e1 | 51.7 | 10.3 | 32.8 to xpair_vc1 |
-| b2x | 2.9 | 1.8 | 0.7 to xpair_b2 |
-| xpair_b2 (Q2's base) | 29.5 | 16.3 | 9.8 to e2 |
-| e2 | 49.7 | 10.1 | 29.1 to c2 |
-| c2 | 83.5 | 18.2 | 29.1 to e2, 27.0 to col |
-| col | 38.7 | 9.9 | 27.0 to c2 |
+| b1 | 30.2 | 18.6 | 9.2 to e1 |
+| e1 | 51.9 | 9.5 | 32.8 to xpair_vc1 |
+| b2x | 4.2 | 2.3 | 1.0 to xpair_b2 |
+| xpair_b2 (Q2's base) | 38.4 | 19.6 | 14.4 to e2 |
+| e2 | 116.8 | 52.1 | 34.1 to c2 |
+| c2 | 93.6 | 21.0 | 34.1 to e2, 28.6 to col |
+| col | 42.0 | 11.6 | 28.6 to c2 |
+
+e2 gained most, about 40 fF to VSS, from its riser and joint under the decoupling
+capacitors' plate.
