@@ -19,17 +19,16 @@ xroute_e2 e2 vss vss route l={l_e2} r={r_e2} c={c_e2}
 
 * MATCH AND DAMPING
 * The shunt resistor at RFIN holds the input resistance positive below the band, where
-* the Lt branch turns capacitive and Q1's current gain makes it negative. The RC at Q1's
-* emitter does the same near 3.5 to 4 GHz. The resistor in the Lt branch widens the
-* branch's resonance, which sits near 4.5 GHz, so S21 falls less across the band. Each
-* ohm there adds Q1's emitter noise, so it stops at about 6 ohm, where the noise figure
-* at ss_hot keeps 0.1 dB of margin.
+* the Lt branch turns capacitive and Q1's current gain makes it negative. The resistor
+* in the Lt branch widens the branch's resonance near 4.5 GHz, so S21 falls less across
+* the band. Each ohm there adds to Q1's emitter noise, and 6 ohm is where the noise
+* figure at ss_hot nears its limit. A 100 ohm RC at Q1's emitter, tried against the dip
+* of K near 4 GHz, cost 0.3 dB of noise figure at ss_hot and is not needed with the
+* choke.
 xrin rfin vss vss rppd w=1u l=8.63u b=0   ; 2.3 kohm
 xcb rfin a cap_cmim w=70u l=70u           ; 7.4 pF, a small reactance beside Lg
 xlg a lg_end coil l=4.07n                 ; cancels Q1's input capacitance
 xlt lt_start lt_series coil l=1.39n       ; excess over Q2's resonance gives the real part
 xrlt lt_series lt_end vss rsil w=4u l=3.35u b=0   ; 6 ohm, lowers the Lt branch's Q to flatten the band
-xrdamp_e1 lt_start damp_e1 vss rsil w=2u l=27.9u b=0   ; 100 ohm, about Q1's emitter load
-xcdamp_e1 damp_e1 vss cap_cmim w=35u l=35u              ; 1.8 pF, a short above 1 GHz
 
 .ends input_network

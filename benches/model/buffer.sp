@@ -10,8 +10,9 @@ rtest test_drive test 1k
 * AMPLIFIER CUT AT THE BUFFER INPUT
 * As in input_stage.sp, with the port moved to the buffer and RFIN and the collector
 * terminated in 50 ohm. The core stays for the sink bias and the detector on RFOUT.
-xinput rfin b1 e1 b2x e2 feed vss input_network
-xsupply vdd vdd_rf e2 supply
+xstraps b1 e1 b2x e2 col b1_port e1_port b2x_port e2_port col_port core_straps
+xinput rfin b1_port e1_port b2x_port e2_port feed vss input_network
+xsupply vdd vdd_rf e2_port supply
 xcore b1 e1 b2x e2 feed col det_a out vdet_in vdet_out nbuf en test vdd_rf vss lna_core
 xtest tone rfin det_a test vss test_path
 xload load_col load vdd_rf vss load
@@ -19,8 +20,8 @@ xbuffer buffer_in out nbuf vdd vss buffer
 cwire_nbuf nbuf vss 60f
 rrfin rfin 0 50
 
-lcol load_col col 1
-ccol col col_port 10n
-rcol col_port 0 50
+lcol load_col col_port 1
+ccol col_port col_term 10n
+rcol col_term 0 50
 lbuffer load buffer_in 1
 cbuffer in buffer_in 10n

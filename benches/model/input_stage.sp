@@ -14,11 +14,12 @@ rtest test_drive test 1k
 * keeps its DC through the load, so every bias point is the amplifier's own, and the 1 H
 * and 10 nF tee shows the port only at RF. A 1 F capacitor holds so much charge at 2.5 V that the
 * transient loses its current to rounding and stops with a time step too small.
-xinput in b1 e1 b2x e2 feed vss input_network
-xsupply vdd vdd_rf e2 supply
+xstraps b1 e1 b2x e2 col b1_port e1_port b2x_port e2_port col_port core_straps
+xinput in b1_port e1_port b2x_port e2_port feed vss input_network
+xsupply vdd vdd_rf e2_port supply
 xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vss lna_core
 xtest tone in det_a test vss test_path
-xload col load vdd_rf vss load
+xload col_port load vdd_rf vss load
 xbuffer buffer_in rfout nbuf vdd vss buffer
 cwire_nbuf nbuf vss 60f
 rrfout rfout 0 50
