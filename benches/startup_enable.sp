@@ -13,14 +13,23 @@ vtest test 0 0
 rsrc rfin 0 50
 rload rfout 0 50
 
-* Same figure as the supply-ramp bench, counted from the EN edge.
+* Same figures as the supply-ramp bench, with t95 counted from the EN edge.
 .control
 tran 1n 7u 0 5n
 let isupply = -i(vdd)
 meas tran ifinal avg isupply from=6.5u to=7u
-let i95 = 0.95 * ifinal
-meas tran t95 when isupply=i95 rise=last
+let err = abs(isupply - ifinal) - 0.05 * ifinal
+meas tran t95 when err=0 cross=last
+meas tran ipeak max isupply
+
+* FIGURES
 let t95_en_us = (t95 - 2e-6) * 1e6
+let ifinal_ma = ifinal * 1e3
+let peak_ma = ipeak * 1e3
+let peak_ratio = ipeak / ifinal
 echo "t95_en_us = $&t95_en_us"
+echo "ifinal_ma = $&ifinal_ma"
+echo "peak_ma = $&peak_ma"
+echo "peak_ratio = $&peak_ratio"
 .endc
 .end

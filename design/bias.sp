@@ -161,11 +161,14 @@ xmpr5 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=
 xmpr6 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmpr7 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmpr8 reference_collector pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* The compensation capacitor also slows the reference collector below the feed's
-* own slew at start-up, so the follower stays in control and I2 does not overshoot.
+* At start-up the follower holds the feed one VSG above the reference collector, which
+* xmpr charges at 40 uA into xccomp. The pull-up must raise the feed faster than that
+* while it charges Cb (about 7.5 pF) through xrfeed, or the follower lets go and the
+* feed runs past its final level before the replica answers. Below 38 uA the supply
+* current overshoots at ss_cold, so recheck this margin whenever Cb grows.
 xccomp reference_collector vss cap_cmim w=63u l=63u   ; 6 pF, dominant pole
-xmfollow vss reference_collector feed feed sg13_hv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u   ; own well, wide for the reference VCE at 85 C
-xmfeed feed pbias vdd vdd sg13_hv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u   ; 30 uA pull-up, fast enough for the start-up
+xmfollow vss reference_collector feed feed sg13_hv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u   ; own well, wide for the reference VCE at 85 C with 60 uA
+xmfeed feed pbias vdd vdd sg13_hv_pmos w=48u l=2u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u   ; 60 uA, 1.6 times the least for a clean start
 xmclear feed start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; empties the feed while start is high
 xrfeed feed b1 vss rppd w=0.5u l=20u b=0   ; 10.3 kohm feed to Lg
 xrhb1 feed helper_feed1 vss rppd w=0.5u l=20u b=0   ; 13 copies of xrfeed

@@ -116,14 +116,68 @@ Fix: 6 pF of compensation and a 30 uA pull-up, so the collector slews slower
 than the feed and the follower stays in control. The peak then equalled the final
 current at all five corners on the circuit of that time.
 
-The overshoot is back in the final design. The start-up bench at the five corners
-(``signoff sim signoff/lna.toml startup``, extracted core, 2026-12-24) shows a supply
+The overshoot came back in a later design. The start-up bench at the five corners
+(``signoff sim signoff/lna.toml startup``, extracted core, 2026-12-24) showed a supply
 current peak of 146 mA at ff_cold with a 1 us ramp and 66 to 76 mA at tt, against a
-final current near 8.5 mA. The feed peaks at 1.85 V against its final 1.68 V, and
-140 of the 146 mA flows through the load, the cascode and Q2. The likely cause is the
-feed loop after Q1 moved to 2 mA and the replica was rescaled, which no run has
-separated yet. No row limits the peak, because t95 is taken at the last rise through
-95 %, and the datasheet states it. It stays on the pending list.
+final current near 8.5 mA. Each Q2 and Q3 unit reached 17.5 mA. The bench then read t95
+at the last rise through 95 %, before the peak, so no row saw it. Read as settling
+within 5 %, t95 was 2.20 us at ss_cold against 2 us.
+
+We traced the feed, the reference collector and the replica through a 1 us ramp at
+ss_cold on the schematic:
+
+- After the start-up releases, xmpr charges the reference collector at about 4 V/us,
+  while the 30 uA pull-up raises the feed at only 2.7 V/us, because it charges Cb through
+  xrfeed. The collector runs ahead, so the follower is off for the whole rise.
+- The replica conducts once the feed reaches its final 1.72 V. The collector then has
+  to fall from 2.19 V back to 0.85 V through 6 pF, which takes about 0.2 us.
+- Meanwhile the pull-up keeps going, and the feed reaches 2.05 V and b1 1.86 V, against
+  1.69 V final. At -40 C every 8 mV on b1 multiplies I2 by about 1.5.
+
+The cause is the same as before. The collector must slew slower than the feed, and with
+about 7.5 pF of Cb behind xrfeed the 30 uA pull-up no longer kept up. A clamp from the
+feed to VSS was considered and not used. A diode stack would have to sit within about 10
+mV of b1's final level at every corner to hold the peak to 1.3 times the final current,
+which two VBE at a different density and base current drop cannot do.
+
+Fix: the pull-up xmfeed is widened from 24 to 48 um (60 uA), so the feed can follow the
+collector and the follower stays in control from the start. The follower xmfollow is
+widened from 64 to 128 um, which restores its VSG at the doubled current and holds the
+reference VCE at 0.538 V or more at 85 C (0.542 V before). With the wider follower the
+peak first returns at 38 uA of pull-up, 1.32 times the final current at ss_cold after EN
+rises, so 60 uA leaves a margin of 1.6. The cost is 0.08 mW at tt (21.55 mW).
+Note that the margin shrinks as Cb grows, since the feed's slew is the pull-up current
+over Cb.
+
+The figures below come from ``signoff sim`` of startup, startup_enable, idle and standby
+on 2026-12-24 with lna_core simulated from its schematic, because the layout does not
+draw the two new sizes yet. The startup rows stay pending on the extracted core until it
+does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - peak over final current, both ramps and EN, worst corner
+     - 16.5 (ff_cold, EN)
+     - 1.00
+   * - t95, 1 us ramp, ss_cold
+     - 2.19 us
+     - 1.76 us
+   * - t95, 100 ns ramp, ss_cold
+     - 1.46 us
+     - 1.02 us
+   * - t95 after EN rises, ss_cold
+     - 1.35 us
+     - 0.92 us
+   * - idle power at tt
+     - 21.47 mW
+     - 21.55 mW
+   * - standby current at 2.75 V, worst corner
+     - 0.042 uA
+     - 0.042 uA
 
 Slow start of the PTAT core
 ---------------------------

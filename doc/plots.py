@@ -245,16 +245,16 @@ def plot_startup(run, corners, rows, out):
             files.append(path)
             table = read_wrdata(path, ["time", "isupply"])
             t95 = log_value(log, "t95_us")
-            final = log_value(log, "ifinal_ma")
             axes.plot(table["time"] * 1e6, table["isupply"] * 1e3, color=colour, label=corner)
-            axes.plot([t95], [0.95 * final], "o", color=colour, markersize=4)
+            settled = np.interp(t95 * 1e-6, table["time"], table["isupply"]) * 1e3
+            axes.plot([t95], [settled], "o", color=colour, markersize=4)
         axes.axvline(limit(rows, "startup", "max"), color="k", linestyle="--", linewidth=1)
         axes.set_title(f"supply ramp of {ramp}s", fontsize=9)
         axes.set_xlabel("time (us)")
         axes.grid(alpha=0.3)
     panels[0].set_ylabel("supply current (mA)")
     panels[0].legend(fontsize=7, loc="lower right")
-    save(figure, out, "startup.png", f"supply current after the ramp at {', '.join(corners)}, dots at 95 %",
+    save(figure, out, "startup.png", f"supply current after the ramp at {', '.join(corners)}, dots where it stays within 5 %",
          run.describe(files))
 
 
