@@ -123,8 +123,8 @@ final current near 8.5 mA. Each Q2 and Q3 unit reached 17.5 mA. The bench then r
 at the last rise through 95 %, before the peak, so no row saw it. Read as settling
 within 5 %, t95 was 2.20 us at ss_cold against 2 us.
 
-We traced the feed, the reference collector and the replica through a 1 us ramp at
-ss_cold on the schematic:
+We saved the feed, the reference collector and the replica in the deck of ``signoff sim``
+startup at ss_cold with the 1 us ramp, lna_core from its schematic:
 
 - After the start-up releases, xmpr charges the reference collector at about 4 V/us,
   while the 30 uA pull-up raises the feed at only 2.7 V/us, because it charges Cb through
@@ -143,16 +143,17 @@ which two VBE at a different density and base current drop cannot do.
 Fix: the pull-up xmfeed is widened from 24 to 48 um (60 uA), so the feed can follow the
 collector and the follower stays in control from the start. The follower xmfollow is
 widened from 64 to 128 um, which restores its VSG at the doubled current and holds the
-reference VCE at 0.538 V or more at 85 C (0.542 V before). With the wider follower the
-peak first returns at 38 uA of pull-up, 1.32 times the final current at ss_cold after EN
-rises, so 60 uA leaves a margin of 1.6. The cost is 0.08 mW at tt (21.55 mW).
+reference VCE at 0.54 V or more at 85 C, as before. With the wider follower the peak
+first returns at 38 uA of pull-up, 1.33 times the final current at ss_cold after EN
+rises, so 60 uA leaves a margin of 1.6. The cost is 0.08 mW at tt (21.10 mW).
 Note that the margin shrinks as Cb grows, since the feed's slew is the pull-up current
 over Cb.
 
 The figures below come from ``signoff sim`` of startup, startup_enable, idle and standby
 on 2026-12-24 with lna_core simulated from its schematic, because the layout does not
-draw the two new sizes yet. The startup rows stay pending on the extracted core until it
-does.
+draw the two new sizes yet. The redrawn core with the old sizes, extracted, still peaks
+at 9.9 times its final current at ff_cold and settles in 2.40 us at ss_cold, so the
+startup rows stay pending on the extraction until the new sizes are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -161,20 +162,20 @@ does.
      - before
      - after
    * - peak over final current, both ramps and EN, worst corner
-     - 16.5 (ff_cold, EN)
+     - 10.2 (ff_cold, EN)
      - 1.00
    * - t95, 1 us ramp, ss_cold
-     - 2.19 us
-     - 1.76 us
+     - 2.24 us
+     - 1.74 us
    * - t95, 100 ns ramp, ss_cold
-     - 1.46 us
-     - 1.02 us
+     - 1.51 us
+     - 1.00 us
    * - t95 after EN rises, ss_cold
-     - 1.35 us
-     - 0.92 us
+     - 1.40 us
+     - 0.90 us
    * - idle power at tt
-     - 21.47 mW
-     - 21.55 mW
+     - 21.02 mW
+     - 21.10 mW
    * - standby current at 2.75 V, worst corner
      - 0.042 uA
      - 0.042 uA
