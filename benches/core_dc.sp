@@ -10,7 +10,7 @@ vtest test 0 0
 vcollector vdd col 0
 rdet_a det_a 0 50
 rdet_b det_b 0 50
-xcore b1 e1 e1 0 b1 col det_a det_b vdet_in vdet_out nbuf en test vdd 0 lna_core
+xcore b1 e1 e1 0 b1 col det_a det_b vdet_in vdet_out nbuf en test vdd vdd 0 lna_core
 
 * The current is the mean over the last 0.5 us of a 5 us record, since the core
 * is self-biased and an operating point can settle on the wrong state.

@@ -3,7 +3,7 @@
 
 * The two halves of lna, so the probes inside the core resolve on its extracted layout too
 xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vss lna_periphery
-xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vss lna_core
+xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vdd vss lna_core
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0
 

@@ -37,5 +37,5 @@ cwire_nbuf nbuf vss 60f                   ; 150 um of Metal4 to the buffer sink,
 * instantiated in the deck.
 .subckt lna rfin rfout tone vdet_in vdet_out en test vdd vss
 xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vss lna_periphery
-xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vss lna_core
+xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vdd vss lna_core
 .ends lna

@@ -13,7 +13,7 @@ rtest test_drive test 1k
 xstraps b1 e1 b2x e2 col b1_port e1_port b2x_port e2_port col_port core_straps
 xinput rfin b1_port e1_port b2x_port e2_port feed vss input_network
 xsupply vdd vdd_rf e2_port supply
-xcore b1 e1 b2x e2 feed col det_a out vdet_in vdet_out nbuf en test vdd_rf vss lna_core
+xcore b1 e1 b2x e2 feed col det_a out vdet_in vdet_out nbuf en test vdd_rf vdd vss lna_core
 xtest tone rfin det_a test vss test_path
 xload load_col load vdd_rf vss load
 xbuffer buffer_in out nbuf vdd vss buffer
