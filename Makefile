@@ -43,8 +43,9 @@ test: deps layout kit-rules
 	fi; \
 	mkdir -p $(LOGS); status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  log=$(LOGS)/$$(basename $$config .toml).log; started=$$SECONDS; \
 	  $(SIGNOFF) run $$config 2>&1 | tee $$log || status=1; \
+	  echo "== $$config took $$((SECONDS - started)) s"; \
 	  verdict=$$(grep '^SIGNOFF ' $$log | tail -n 1); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"* | "SIGNOFF OPEN"*) ;; \

@@ -334,7 +334,7 @@ written out.
      - The products are carried to the load as phasors (-14.42 dBm at tt). The
        stretch goal of -10 dBm is not met. The input stage sets the intercept, with
        -18.6 dBm in its block bench alone.
-     - ``iip3_stretch`` row (stretch), ``iip3_two_tone_dbm`` printed beside it at tt
+     - ``iip3_stretch`` row (stretch), with the transistors' two-tone of the two_tone bench beside it at tt
    * - 31
      - A slip in a block outside the core, such as the load resistor, moves no row
        that the core's faults reach.

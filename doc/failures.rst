@@ -392,3 +392,92 @@ from the complex coefficient that its two-tone bench gives, and gets -14.42 dBm 
 tt (``signoff sim signoff/lna.toml model --corner tt`` of 2026-12-24). The in-phase
 figure is still printed, as ``iip3_in_phase_dbm``.
 
+
+Supply and ground pins
+======================
+
+The notes below were met when every RF bench placed the macro behind the pin model
+(0.1 nH and 0.1 ohm on VSS, 0.5 nH and 0.2 ohm on VDD). Figures marked as tuning
+runs come from scratch copies of the ground bench's deck, edited one change at a
+time and run at tt and ff_cold, with lna_core from its schematic. The others name
+their ``signoff sim`` run.
+
+The pair's current through the pins
+-----------------------------------
+
+With the pair's decoupling on Q2's emitter node alone, the pin model left the
+amplifier unstable (K -1.7 and S11 +9.6 dB at tt, tuning run). A 30 pF capacitor
+from Q2's emitter node to VDD inside the macro still moved Zin by about -j20 ohm for
+each 0.1 nH on VSS, and K fell below 1 near 1.3 to 1.8 GHz, where the capacitor
+resonated with the VDD pin.
+
+Fix: the load and the core draw from an RF supply, vdd_rf, that is decoupled to Q2's
+emitter node by 30 pF and fed from the VDD pin through a 3 nH choke. The choke's
+10 ohm damps the resonance with the pin. The buffer's collector stays on the VDD
+pin. Zin then moves by about +j4 ohm for each 0.1 nH on VSS, and S12 is near -42 dB
+at 5.5 GHz (tuning runs).
+
+Tilt of the gain across the band
+--------------------------------
+
+S21 peaked at 4.2 to 4.8 GHz, where Lt resonates with Q2's input, and fell by 2.9
+to 3.6 dB across the band (sp bench at the five corners, schematic, with the choke
+and the pin model in place).
+
+* First attempt: 15 ohm in series with Lt and Rd raised from 40 to 100 ohm. The
+  flatness was 1.05 to 1.63 dB, but the noise figure at ss_hot rose to 3.64 dB,
+  over its 3.5 dB limit (sp and noise benches, schematic).
+* Second attempt: a grid of 6 to 12 ohm in the Lt branch, Rd of 100 to 170 ohm
+  and Ld of 1.3 or 1.6 nH (tuning runs at tt, ss_cold, ss_hot and ff_cold). The
+  worst corner was always ff_cold, and 1.5 dB there needed 12 ohm and 170 ohm, with
+  S21 up to 27.1 dB.
+* Third attempt: 6 ohm in the Lt branch, Rd 100 ohm and Ld 1.3 nH, the design.
+  With Q1's emitter RC removed (next note), the flatness is 0.90 to 1.47 dB at the
+  five corners (sp bench, extracted core).
+
+Noise of an emitter RC at Q1
+----------------------------
+
+A 100 ohm and 1.8 pF RC from Q1's emitter to VSS had been added against a dip of
+K near 4 GHz with the pin model. It cost 0.32 dB of noise figure at ss_hot
+(3.43 dB against 3.11 dB with the resistor at 1 kohm, noise bench, schematic), and
+with the extracted core the figure reached 3.84 dB.
+
+Fix: the RC is removed. With the choke and the Lt branch's resistor, K stays above
+1.6 at every corner without it (sp bench, extracted core).
+
+Detectors on the RF supply
+--------------------------
+
+With the whole core on vdd_rf, the test tone raised the pair's mean current, and
+the choke's 10 ohm moved vdd_rf and both detector bases with it. At ff_cold
+detector A rose by 0.1 mV instead of about 1.2 mV, and the gain estimate was
+9.5 dB high (testmode bench, extracted core). A 1 nH choke brought the error to
+1.37 dB but left K at 1.02 at ff_cold, and 2 nH left 3.7 dB of error. Moving the
+bias block to the VDD pin as well made the amplifier unstable (K -0.65 at ff_cold,
+sp bench, schematic).
+
+Fix: the detectors alone take their supply from their own core pin, vdd_det, which
+the macro joins to VDD. The estimate's error at ff_cold is then 0.57 dB before the
+trim (testmode bench, schematic).
+
+Negative output resistance of the cascode
+-----------------------------------------
+
+The chain model failed with a negative source conductance, because the cascode
+collector's output resistance is negative across the band at tt (-251 ohm at
+worst, input-stage block of the model bench). The load's own 10 mS makes the
+collector a proper source for the buffer.
+
+Fix: the model's input-stage block is cut at the buffer input and holds the load,
+so the chain has two blocks, the input stage and the buffer.
+
+Trim generator and a missed row
+-------------------------------
+
+``python3 -m lna_measure.make_trim`` stopped with an error whenever the testmode
+bench missed its row under the old trim, although the run had written fresh
+readings, which is exactly when a new trim is needed.
+
+Fix: the generator no longer reads the bench's exit code. It needs readings newer
+than its own start, and fails without them.

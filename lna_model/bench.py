@@ -20,7 +20,7 @@ SWEEP = f"lin {GRID.size} {GRID[0]:g} {GRID[-1]:g}"
 
 # peak EMF of each of the two tones from 50 ohm: -41 dBm ahead of the input stage, and
 # -21 dBm for the buffer, about what the input stage hands it
-TONE_EMF = {"input_stage": 5.64e-3, "buffer": 56.4e-3, "amplifier": 5.64e-3}
+TONE_EMF = {"input_stage": 5.64e-3, "buffer": 56.4e-3}
 # Singular-matrix warnings of gmin stepping are not failures; an aborted analysis is.
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted", re.IGNORECASE)
 
@@ -125,7 +125,7 @@ def block(folder, name, environment):
     return Block(name, network, noise, iip3, read_third_order(folder / f"{name}_two_tone.dat"))
 
 
-def figures(folder, environment, corner):
+def figures(folder, environment):
     chain = Chain([block(folder, "input_stage", environment), block(folder, "buffer", environment)])
 
     # the whole amplifier on transistors, the same sweep and sources
@@ -156,23 +156,18 @@ def figures(folder, environment, corner):
     for ahead in chain.stage_gains_ahead(SPOT)[1:]:
         result[f"gain_to_{ahead.name}_db"] = 10 * math.log10(ahead.incident_gain)
 
-    # The transistor two-tone is long, so it runs at typical only, beside the model's figure.
-    if corner == "tt":
-        analysis = two_tone_analysis("amplifier", TONE_EMF["amplifier"])
-        simulate(folder, "amplifier_two_tone", deck("model: amplifier two tones", "amplifier", analysis, *environment))
-        result["iip3_two_tone_dbm"], _ = read_two_tone(folder / "amplifier_two_tone.dat")
     return result
 
 
 def main():
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise ModelError(f"{', '.join(missing)} not set; the model runs under signoff")
         folder = Path(os.environ["SIGNOFF_DIR"])
         environment = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        result = figures(folder, environment, os.environ["SIGNOFF_CORNER"])
+        result = figures(folder, environment)
         for name, value in result.items():
             if not math.isfinite(value):
                 raise ModelError(f"{name} is not a finite number ({value})")
