@@ -343,6 +343,104 @@ written out.
        model's own S21 row catches it.
      - ``model_s21`` row, fault rd_swapped
 
+Parasitics, start-up and the drawn core
+---------------------------------------
+
+These findings came from runs of the committed benches with the parasitics that the
+first sign-off left out (the supply and ground pins, unextracted strap inductance),
+from the start-up benches read as settling times, and from a reading of the layout
+script. Each is covered by the row or test in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The amplifier was stable only on an ideal ground. With 50 pH and 0.05 ohm in
+       series with VSS, K fell to -3.0 at ff_cold and S11 rose to -2.0 dB at tt,
+       because Q2's signal current and the pair's decoupling returned through the
+       ground pin that the input is referred to.
+     - serious
+     - Every RF bench places the macro behind the pin model. The load and the core draw
+       from vdd_rf, which is decoupled to Q2's emitter node by 30 pF and fed from VDD
+       through a 3 nH choke, so Q2's current closes on chip.
+     - sp, noise and tran benches with the pin model; ``stability_k_ground_0ph``,
+       ``stability_k_ground_500ph`` and their abs(delta) rows (ground bench)
+   * - 33
+     - The match depended on picohenries that nothing extracts. 35 pH more in Q2's
+       emitter route took S11 at ff_cold from -10.25 to -7.7 dB, and the on-core straps
+       carry about 50 pH each.
+     - serious
+     - Each RF strap of the core gets a series L and R from its drawn length and width,
+       which the layout script writes to design/straps.sp. The rows are judged with
+       them in place.
+     - ``test_straps.py``; ``input_match_ground_50ph``, ``input_match_ground_200ph``
+       and the gain rows beside them (ground bench)
+   * - 34
+     - The supply current surged at start-up, up to 146 mA at ff_cold with a 1 us ramp
+       against 6.6 to 11 mA final, and the startup row read the first rise through 95
+       %, before the surge.
+     - serious
+     - The feed's pull-up is doubled to 60 uA and the follower widened to 128 um, so
+       the feed leads the reference collector. t95 is read as the time after which the
+       current stays within 5 % of its final value, and the peak is printed.
+     - ``startup`` and ``startup_enable`` rows with the settling reading;
+       ``startup_peak`` and ``startup_enable_peak`` rows, 1.3 times final or less
+   * - 35
+     - The follower set the large-signal limit, and the two-tone figure was read at one
+       level inside a partial cancellation (IM3 slope 2.7).
+     - minor
+     - The two_tone bench reads two levels 5 dB apart and prints the IM3 slope between
+       them. A make target runs three levels and the input P1dB.
+     - two_tone bench; ``make linearity`` with its results in Linearity
+   * - 36
+     - Straps and via arrays of the drawn core were under-rated or unmodelled. R_E1 and
+       R_C1 joined their straps through 4 cuts for 2 mA, and xroffset sat 117 um from
+       the loop resistors.
+     - serious
+     - The layout script checks each strap and cut array against 1.5 times its current
+       at ff_hot at the kit's ratings. The base straps are stacked on three metals, e2
+       runs on two, and xroffset stands among the loop bars with dummies.
+     - draw-time checks of ``make layout``; ``test_layout_currents.py``; LVS and
+       ``pair_current`` of lna_core
+   * - 37
+     - Two statements of the README did not hold. It gave the verdict as SIGNOFF OPEN
+       while both configurations printed SIGNOFF PASS, and it said VDD and VSS were
+       pinned on both edges while only the left edge had them.
+     - minor
+     - VDD and VSS are labelled on both edges, and the README quotes the verdict lines
+       as the run prints them.
+     - LVS of lna_core; the README's results
+   * - 38
+     - A designed inductance in Q2's emitter would buy no tolerance to the ground pin,
+       because it reaches the input through Q1's current gain, about 10 - j90 ohm per
+       0.1 nH at tt.
+     - serious
+     - No designed inductance under Q2. Lt's excess stays the degeneration, and the
+       pair's returns meet on e2, which is decoupled to vdd_rf on chip.
+     - ground bench rows with 0.05 and 0.2 nH on VSS
+   * - 39
+     - A slewed feed had less than 0.2 us to spend at ss_cold, and no row watched the
+       peak after EN rises.
+     - serious
+     - A clamp near the final level would have to hold within about 10 mV of b1 at
+       every corner, which two VBE cannot. The faster pull-up lets the feed follow the
+       reference collector instead, and the peak rows cover EN rising.
+     - ``startup_enable`` and ``startup_enable_peak`` rows
+   * - 40
+     - S21 peaked at 4.25 to 4.8 GHz and fell by 2.4 to 2.9 dB across the band, so the
+       band's upper edge set the gain row at every corner.
+     - serious
+     - 6 ohm in the Lt branch widens its resonance, and Rd of 100 ohm with Ld of 1.3 nH
+       puts a rising load under the band. The sp bench prints the frequency of the S21
+       peak.
+     - ``flatness`` row, 1.5 dB or less at every corner
+
 Changes to the architecture
 ---------------------------
 

@@ -11,29 +11,32 @@ tester screen the gain with one CW tone and DC voltmeters.
 ## Block diagram
 
 ```
-               Cb     Lg                              VDD
- RFIN --+------||--+--LLL--+ b1                        |
-        |          |       |                      Ld || Rd
-      Rin     bias feed   Q1 ---- vc1 (decoupled)      |
-        |                  | e1              COL ------+------ Q4 --Rout--Co-- RFOUT
-       VSS        R_E1 ----+--LLL--+ b2               |                   |
-                                Lt |                  Q3 (base VCB)   detector B -> VDET_OUT
-                                  Q2 -----------------+
-                                   | e2 (route to the ground plane)
-                                  VSS
+                                         VDD --choke 3 nH-- vdd_rf (core, load)
+               Cb     Lg                                      |
+ RFIN --+------||--+--LLL--+ b1                          Ld || Rd        VDD
+        |          |       |                                  |           |
+      Rin     bias feed   Q1 ---- vc1 (decoupled to e2)       |
+        |                  | e1              COL -------------+------- Q4 --Rout--Co-- RFOUT
+       VSS        R_E1 ----+--LLL--R--+ b2                    |                      |
+                                Lt    |                      Q3 (base decoupled   detector B -> VDET_OUT
+                                     Q2 ----------------------+   to e2)
+                                      | e2 --- 30 pF --- vdd_rf
+                                      +--- route to VSS
 
  TONE --+-- 50 ohm to VSS
         +-- Ratt -- hv switch (TEST) --> RFIN
-        +-- divider --> detector A -> VDET_IN
+        +-- divider --> detector A -> VDET_IN      (both detectors on VDD)
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | lna | design/lna_top.sp | top level: lna_periphery and lna_core (design/lna.sp includes every block) |
-| lna_periphery | design/lna_top.sp | the input network, load, buffer and test path around the core |
-| input_network | design/input_network.sp | Cb, Lg, Lt, the RFIN shunt and the routes from the core to them |
+| lna_periphery | design/lna_top.sp | the core's straps, input network, RF supply, load, buffer and test path around the core |
+| core_straps | design/lna_top.sp | series L and R of the core's b1, e1, b2x, e2 and col straps, from design/straps.sp, which the layout script writes |
+| supply | design/supply.sp | the 3 nH choke from VDD to vdd_rf and the 30 pF from vdd_rf to Q2's emitter node |
+| input_network | design/input_network.sp | Cb, Lg, Lt with its 6 ohm, the RFIN shunt and the routes from the core to them |
 | load | design/load.sp | Ld, Rd and Cload, with the route from the cascode collector |
-| lna_core | design/lna_core.sp | Darlington pair, cascode, bias and both detectors; drawn by layout/lna_core.py |
+| lna_core | design/lna_core.sp | Darlington pair, cascode, bias and both detectors, the detectors on their own supply pin vdd_det; drawn by layout/lna_core.py |
 | darlington | design/darlington.sp | Q1 (8 x Nx=6, 2 mA), Q2 (8 x Nx=5, 4 mA), Q2's base-emitter capacitor, R_E1 |
 | cascode | design/cascode.sp | Q3 (8 x Nx=5), base resistor and decoupling |
 | bias | design/bias.sp | PTAT core, start-up, enable, Darlington replica, current sinks, detector switch logic |
@@ -45,7 +48,8 @@ tester screen the gain with one CW tone and DC voltmeters.
 
 The coils are lumped models and sit outside the core. Each route from the core to a
 coil, Cb or the buffer has an estimated L, R and C from the floorplan in
-lna_periphery. lna_core is simulated from its extracted layout in every bench of the
+lna_periphery, and each RF strap inside the core a series L and R from its drawn
+length and width, because Magic extracts neither. lna_core is simulated from its extracted layout in every bench of the
 sign-off configuration, and the blocks outside it from the schematic. Resistors are
 rsil or rppd, capacitors are cap_cmim, and every matched device is built from at
 least eight repeated instances.
@@ -61,6 +65,13 @@ least eight repeated instances.
 | TEST | digital at VDD | high closes the test switch and biases the detectors |
 | TONE | RF in | tester tone, 50 ohm rppd termination to VSS |
 | VDET_IN, VDET_OUT | DC out | detector outputs read by the tester |
+
+The macro is specified behind its pins as a package and board present them: 0.1 nH
+and 0.1 ohm in series with VSS, 0.5 nH and 0.2 ohm in series with VDD, and every
+other pin referred to the board's ground. `benches/pins.sp` holds this pin model,
+and every RF bench places it around the macro. It is the integration condition:
+more inductance on VSS than the rows below were run with is not covered (see the
+ground rows under Results).
 
 ## Results
 
@@ -156,7 +167,7 @@ width and length swapped, which the chain model's S21 row catches, and a via lef
 of the layout script, which LVS catches.
 
 The chain model (`lna_model/`) is the `model` bench. At each corner it simulates the
-input stage, the load and the buffer as two-ports, each in place with the whole
+input stage with its load and the buffer as two-ports, each in place with the whole
 amplifier's bias, and cascades them with scikit-rf for S21 and S11, with the Friis
 formula and each block's noise parameters for the noise figure, and with each block's
 third-order product carried to the load with its phase for IIP3. It compares its S21
