@@ -11,7 +11,7 @@ LOGS := build/test
 
 TYPICAL_BENCHES := sp noise startup startup_enable idle tran testmode testmode_tone_off
 
-.PHONY: all deps test sim trim crossings layout kit-rules layout-picture plots clean
+.PHONY: all deps test sim trim crossings linearity layout kit-rules layout-picture plots clean
 
 # The main job: every bench of the whole LNA at the typical corner, then one table.
 # The benches simulate the drawn core, so it is drawn first.
@@ -70,6 +70,14 @@ crossings: deps
 	  $(SIGNOFF) sim -j $(CROSSING_JOBS) crossings/lna_crossings.toml $$bench --corner $$corners --samples 0 2>&1 | tee -a $$log || status=1; \
 	done; \
 	grep -E '^row .*(missed|not measured)' $$log || echo "no row missed at the crossings"; \
+	echo "log in $$log"; exit $$status
+
+# Two tones at -51, -46 and -41 dBm per tone and the input P1dB, at tt only.
+# Each two_tone run reads its level and the one 5 dB above it.
+linearity: deps layout
+	@mkdir -p build/linearity; log=build/linearity/linearity.log; : > $$log; status=0; \
+	$(SIGNOFF) sim -j 2 $(LNA) two_tone --corner tt --samples 0 --at tone_dbm=-51,-46 2>&1 | tee -a $$log || status=1; \
+	$(SIGNOFF) sim -j 1 $(LNA) compression --corner tt --samples 0 2>&1 | tee -a $$log || status=1; \
 	echo "log in $$log"; exit $$status
 
 trim:

@@ -1,4 +1,4 @@
-* two_tone: tones at 5.45 and 5.55 GHz, -41 dBm each, through a 50 ohm source into a 50 ohm load
+* two_tone: tones at 5.45 and 5.55 GHz through a 50 ohm source into a 50 ohm load, at two levels 5 dB apart
 .include design/lna.sp
 
 xlna rfin rfout tone vdet_in vdet_out en test vdd vss lna
@@ -13,20 +13,24 @@ vtest test_drive 0 0
 rtest test_drive test 1k
 
 * SOURCE AND LOAD
-* Each tone has a 5.64 mV peak EMF, -41 dBm available from 50 ohm.
-vtone1 src between 0 sin(0 5.64m 5.45e9)
-vtone2 between 0 0 sin(0 5.64m 5.55e9)
+* tone_dbm is the power each tone makes available from 50 ohm at the lower level.
+.param tone_dbm=-51 raise_db=0
+.param emf={sqrt(0.4*pwr(10, (tone_dbm + raise_db)/10))}
+vtone1 src between 0 sin(0 {emf} 5.45e9)
+vtone2 between 0 0 sin(0 {emf} 5.55e9)
 rsrc src rfin 50
 rload rfout 0 50
 
-* The tones and both IM3 products sit on a 50 MHz grid, so the last 20 ns hold whole periods
-* of each. The first 16 ns are dropped because the bias point drifts for a while after the
-* tones start, and in a shorter wait that drift leaks into every bin near the IM3 level.
+* The tones and both IM3 products sit on a 50 MHz grid, so the last 20 ns hold whole
+* periods of each. The post resamples the solver's own points, so there is no linearize.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 36n 16n 2p
-linearize v(rfout) v(src)
-wrdata two_tone.dat v(rfout) v(src)
+tran 2p 26n 5.9n 2p
+wrdata two_tone_low.dat v(rfout) v(src)
+alterparam raise_db=5
+reset
+tran 2p 26n 5.9n 2p
+wrdata two_tone_high.dat v(rfout) v(src)
 .endc
 .end

@@ -296,6 +296,31 @@ that drift leaked into every bin near the IM3 level.
 Fix: the bench drops the first 16 ns and transforms the last 20 ns, which hold
 whole periods of both tones and both products on a 50 MHz grid.
 
+The first 6 ns are enough on the redrawn core. A scratch run at -51 dBm read the
+same IM3 products, within 0.1 dB, from 6 to 26 ns as from 16 to 36 ns, so the
+two-level bench keeps 20 ns after 6 ns for each level.
+
+Two-tone levels near the empty bins
+-----------------------------------
+
+With two levels in the two_tone bench, the post stops at -51 dBm: the IM3
+products lie 15.0 dB above the bins at 5.40, 5.50 and 5.60 GHz, and 18.5 dB at
+-46 dBm, against the 20 dB it needs (``signoff sim signoff/lna.toml two_tone
+--corner tt``, extracted core). The iip3_two_tone row is therefore not measured.
+
+* Solver floor: scratch runs at -51 dBm with reltol 1e-4, 1e-5 and 1e-6 and with a
+  1 ps step left those bins within 0.5 dB, so they are not the solver's floor.
+  Their content grows about 3 dB per dB with the input.
+* Interpolation: at reltol 1e-5, ngspice's linear interpolation onto 2 ps added
+  spurs up to 18 dB above the spline's in the empty and fifth-order bins, so the
+  post now resamples the solver's points with a cubic spline. At reltol 1e-4 the
+  solver takes 2 ps steps almost everywhere, and both readings agree.
+* Tolerance: reltol 1e-5 moved the IM3 products at -51 dBm by 4 dB, while 1e-4 and
+  1e-6 agreed within 0.7 dB. We keep reltol 1e-4 and have not found the cause.
+
+The levels stay at -51 and -46 dBm and the margin stays at 20 dB. The source of
+the content in the empty bins is still open.
+
 Noise shares of the extracted core
 ----------------------------------
 
