@@ -50,6 +50,23 @@ def resample(t, columns, grid, highest):
     return uniform, [CubicSpline(t, x)(uniform) for x in columns]
 
 
+def window(t):
+    """Samples of the last whole periods of the 50 MHz grid in a uniform record."""
+    n = len(t)
+    if n < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    step = (t[-1] - t[0]) / (n - 1)
+    if np.max(np.abs(np.diff(t) - step)) > 1e-3 * step:
+        raise MeasureError("the time step is not uniform (run linearize before wrdata)")
+    samples = 1 / GRID / step
+    if abs(samples - round(samples)) > 1e-6 * samples:
+        raise MeasureError(f"the step {step:g} s does not divide the {1e9 / GRID:g} ns period of the tone grid")
+    periods = math.floor(n / round(samples) + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"the record holds {n * step * 1e9:.3g} ns, need at least {1e9 / GRID:g} ns after settling")
+    return slice(n - periods * round(samples), n)
+
+
 def amplitude(t, x, f):
     """Peak amplitude at f by a single-bin DFT over whole periods, the mean taken out first."""
     x = x - x.mean()
@@ -69,7 +86,7 @@ def load_dbm(peak):
     return dbm(peak**2 / (2 * Z0)) if peak > 0 else -math.inf
 
 
-def level(t, vout, vsrc):
+def figures(t, vout, vsrc):
     """IIP3 at one level, from the load voltage and the source EMF, both 50 ohm."""
     t, (vout, vsrc) = resample(t, (vout, vsrc), GRID, UPPER_IM3)
 
@@ -98,48 +115,51 @@ def level(t, vout, vsrc):
             f" need {FLOOR_MARGIN_DB:g}"
         )
 
-    # each side against its neighbouring tone
+    # each side against its neighbouring tone, and the worse side is the figure
+    iip3_lower = pin + (load[F1] - load[LOWER_IM3]) / 2
+    iip3_upper = pin + (load[F2] - load[UPPER_IM3]) / 2
     return {
-        "pin": pin,
-        "gain": (load[F1] + load[F2]) / 2 - pin,
-        "im3_lower": load[LOWER_IM3],
-        "im3_upper": load[UPPER_IM3],
-        "iip3_lower": pin + (load[F1] - load[LOWER_IM3]) / 2,
-        "iip3_upper": pin + (load[F2] - load[UPPER_IM3]) / 2,
-        "margin": lowest - floor,
+        "iip3_dbm": min(iip3_lower, iip3_upper),
+        "gain_db": (load[F1] + load[F2]) / 2 - pin,
+        "pin_dbm": pin,
+        "im3_lower_dbm": load[LOWER_IM3],
+        "im3_upper_dbm": load[UPPER_IM3],
+        "iip3_lower_dbm": iip3_lower,
+        "iip3_upper_dbm": iip3_upper,
+        "floor_margin_db": lowest - floor,
     }
 
 
-def figures(low, high):
+def two_levels(low, high):
     """IIP3 of the lower level, and the IM3 slope from the lower level to the higher one.
 
     low and high are (time, v(rfout), v(src)) of each level. The worse side at the
     lower level is the figure, and its slope is the one printed as im3_slope.
     """
-    low, high = level(*low), level(*high)
-    rise = high["pin"] - low["pin"]
+    low, high = figures(*low), figures(*high)
+    rise = high["pin_dbm"] - low["pin_dbm"]
     if rise < MIN_LEVEL_STEP_DB:
         raise MeasureError(
             f"the higher level is {rise:.3g} dB above the lower one, need at least {MIN_LEVEL_STEP_DB:g} dB"
         )
-    slope = {side: (high[f"im3_{side}"] - low[f"im3_{side}"]) / rise for side in ("lower", "upper")}
-    side = "lower" if low["iip3_lower"] <= low["iip3_upper"] else "upper"
+    slope = {side: (high[f"im3_{side}_dbm"] - low[f"im3_{side}_dbm"]) / rise for side in ("lower", "upper")}
+    side = "lower" if low["iip3_lower_dbm"] <= low["iip3_upper_dbm"] else "upper"
     return {
-        "iip3_dbm": low[f"iip3_{side}"],
+        "iip3_dbm": low["iip3_dbm"],
         "im3_slope": slope[side],
         "im3_slope_far_from_3": float(abs(slope[side] - 3) > SLOPE_TOL),
-        "gain_db": low["gain"],
-        "gain_high_db": high["gain"],
-        "iip3_high_dbm": min(high["iip3_lower"], high["iip3_upper"]),
-        "pin_dbm": low["pin"],
-        "pin_high_dbm": high["pin"],
-        "im3_lower_dbm": low["im3_lower"],
-        "im3_upper_dbm": low["im3_upper"],
-        "iip3_lower_dbm": low["iip3_lower"],
-        "iip3_upper_dbm": low["iip3_upper"],
+        "gain_db": low["gain_db"],
+        "gain_high_db": high["gain_db"],
+        "iip3_high_dbm": high["iip3_dbm"],
+        "pin_dbm": low["pin_dbm"],
+        "pin_high_dbm": high["pin_dbm"],
+        "im3_lower_dbm": low["im3_lower_dbm"],
+        "im3_upper_dbm": low["im3_upper_dbm"],
+        "iip3_lower_dbm": low["iip3_lower_dbm"],
+        "iip3_upper_dbm": low["iip3_upper_dbm"],
         "im3_slope_lower": slope["lower"],
         "im3_slope_upper": slope["upper"],
-        "floor_margin_db": min(low["margin"], high["margin"]),
+        "floor_margin_db": min(low["floor_margin_db"], high["floor_margin_db"]),
     }
 
 
@@ -151,7 +171,7 @@ def read_level(path):
 
 
 def measure(folder):
-    return figures(*(read_level(Path(folder) / name) for name in FILES))
+    return two_levels(*(read_level(Path(folder) / name) for name in FILES))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lna_measure import MeasureError
-from lna_measure.two_tone import F1, F2, FILES, LOWER_IM3, UPPER_IM3, figures, level, measure
+from lna_measure.two_tone import F1, F2, FILES, LOWER_IM3, UPPER_IM3, figures, measure, two_levels
 
 STEP = 2e-12
 LOW_DBM = -51.0
@@ -61,7 +61,7 @@ def both(amplifier=cubic, t=None, **options):
 # KNOWN ANSWERS
 
 def test_known_cubic():
-    got = figures(*both())
+    got = two_levels(*both())
     assert got["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
     assert got["iip3_high_dbm"] == pytest.approx(-10.0, abs=0.01)
     assert got["im3_slope"] == pytest.approx(3.0, abs=0.01)
@@ -74,7 +74,7 @@ def test_known_cubic():
 
 @pytest.mark.parametrize("iip3_dbm", [-20.0, -10.0, 0.0])
 def test_intercept_follows_the_cubic(iip3_dbm):
-    got = figures(*both(iip3_dbm=iip3_dbm))
+    got = two_levels(*both(iip3_dbm=iip3_dbm))
     assert got["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.05)
     assert got["im3_slope"] == pytest.approx(3.0, abs=0.02)
 
@@ -84,7 +84,7 @@ def test_solver_steps_are_resampled():
     rng = np.random.default_rng(1)
     steps = STEP * rng.choice([1.0, 1.0, 1.0, 0.5, 0.13], size=16000)
     t = 5e-9 + np.concatenate(([0.0], np.cumsum(steps)))
-    got = figures(*both(t=t[t <= 26e-9]))
+    got = two_levels(*both(t=t[t <= 26e-9]))
     assert got["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
     assert got["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
@@ -92,10 +92,10 @@ def test_solver_steps_are_resampled():
 def test_known_products_at_one_level():
     # IM3 60 dB below each tone at -51 dBm in: IIP3 = -51 + 60 / 2 = -21 dBm
     t = record()
-    got = level(t, load(t, LOW_DBM), source(t, LOW_DBM))
-    assert got["iip3_lower"] == pytest.approx(-21.0, abs=1e-4)
-    assert got["gain"] == pytest.approx(20.0, abs=1e-4)
-    assert got["im3_lower"] == pytest.approx(LOW_DBM + 20 - 60, abs=1e-4)
+    got = figures(t, load(t, LOW_DBM), source(t, LOW_DBM))
+    assert got["iip3_lower_dbm"] == pytest.approx(-21.0, abs=1e-4)
+    assert got["gain_db"] == pytest.approx(20.0, abs=1e-4)
+    assert got["im3_lower_dbm"] == pytest.approx(LOW_DBM + 20 - 60, abs=1e-4)
 
 
 @pytest.mark.parametrize("lower, upper, side", [(-50.0, -56.0, "lower"), (-56.0, -50.0, "upper")])
@@ -105,7 +105,7 @@ def test_worse_side_is_the_figure_with_its_slope(lower, upper, side):
     low = (t, load(t, LOW_DBM, lower_dbc=lower, upper_dbc=upper), source(t, LOW_DBM))
     high_dbc = {"lower": (lower + 5, upper + 10), "upper": (lower + 10, upper + 5)}[side]
     high = (t, load(t, HIGH_DBM, lower_dbc=high_dbc[0], upper_dbc=high_dbc[1]), source(t, HIGH_DBM))
-    got = figures(low, high)
+    got = two_levels(low, high)
     assert got["iip3_dbm"] == pytest.approx(LOW_DBM + 25, abs=1e-4)
     assert got["im3_slope"] == pytest.approx(2.0, abs=1e-4)
     assert got["im3_slope_far_from_3"] == 1
@@ -118,7 +118,7 @@ def test_slope_off_cubic_is_printed_and_flagged():
     t = record()
     low = (t, load(t, LOW_DBM, lower_dbc=-60, upper_dbc=-60), source(t, LOW_DBM))
     high = (t, load(t, HIGH_DBM, lower_dbc=-45, upper_dbc=-45), source(t, HIGH_DBM))
-    got = figures(low, high)
+    got = two_levels(low, high)
     assert got["im3_slope"] == pytest.approx(4.0, abs=1e-4)
     assert got["im3_slope_far_from_3"] == 1
     assert got["iip3_dbm"] == pytest.approx(LOW_DBM + 30, abs=1e-4)
@@ -132,17 +132,17 @@ def test_each_product_is_read_against_its_own_tone():
         tone(t, lower_tone, F1) + tone(t, upper_tone, F2)
         + tone(t, product, LOWER_IM3) + tone(t, product, UPPER_IM3)
     )
-    got = level(t, vout, source(t, LOW_DBM))
-    assert got["iip3_lower"] == pytest.approx(LOW_DBM + (-34 + 100) / 2, abs=1e-4)
-    assert got["iip3_upper"] == pytest.approx(LOW_DBM + (-35 + 100) / 2, abs=1e-4)
+    got = figures(t, vout, source(t, LOW_DBM))
+    assert got["iip3_lower_dbm"] == pytest.approx(LOW_DBM + (-34 + 100) / 2, abs=1e-4)
+    assert got["iip3_upper_dbm"] == pytest.approx(LOW_DBM + (-35 + 100) / 2, abs=1e-4)
 
 
 def test_other_products_are_not_read_as_im3():
     # fifth-order products and harmonics land outside the two IM3 bins
     t = record()
     vout = load(t, LOW_DBM) + tone(t, 1e-4, 3 * F1 - 2 * F2) + tone(t, 1e-4, 3 * F2 - 2 * F1) + tone(t, 0.01, 2 * F1)
-    got = level(t, vout, source(t, LOW_DBM))
-    assert got["iip3_lower"] == pytest.approx(LOW_DBM + 30, abs=1e-4)
+    got = figures(t, vout, source(t, LOW_DBM))
+    assert got["iip3_lower_dbm"] == pytest.approx(LOW_DBM + 30, abs=1e-4)
 
 
 def test_settling_part_is_left_out():
@@ -150,8 +150,8 @@ def test_settling_part_is_left_out():
     vout = load(t, LOW_DBM)
     early = t < 3e-9
     vout[early] += 0.5 * np.exp(-t[early] / 1e-9)
-    got = level(t, vout, source(t, LOW_DBM))
-    assert got["iip3_lower"] == pytest.approx(LOW_DBM + 30, abs=1e-4)
+    got = figures(t, vout, source(t, LOW_DBM))
+    assert got["iip3_lower_dbm"] == pytest.approx(LOW_DBM + 30, abs=1e-4)
 
 
 # BAD INPUT
@@ -160,7 +160,7 @@ def test_im3_in_the_floor_fails():
     t = record()
     vout = load(t, LOW_DBM, lower_dbc=-90, upper_dbc=-90) + tone(t, peak(-135.0), 5.5e9)
     with pytest.raises(MeasureError, match="numerical floor"):
-        level(t, vout, source(t, LOW_DBM))
+        figures(t, vout, source(t, LOW_DBM))
 
 
 def test_floor_at_the_higher_level_fails():
@@ -168,50 +168,50 @@ def test_floor_at_the_higher_level_fails():
     low = (t, load(t, LOW_DBM), source(t, LOW_DBM))
     high = (t, load(t, HIGH_DBM, lower_dbc=-55, upper_dbc=-55) + tone(t, peak(-95.0), 5.6e9), source(t, HIGH_DBM))
     with pytest.raises(MeasureError, match="at -46 dBm an IM3 product"):
-        figures(low, high)
+        two_levels(low, high)
 
 
 def test_levels_in_the_wrong_order_fail():
     low, high = both()
     with pytest.raises(MeasureError, match="higher level"):
-        figures(high, low)
+        two_levels(high, low)
 
 
 def test_unequal_source_tones_fail():
     t = record()
     with pytest.raises(MeasureError, match="source tones differ"):
-        level(t, load(t, LOW_DBM), source(t, LOW_DBM, second=1.05))
+        figures(t, load(t, LOW_DBM), source(t, LOW_DBM, second=1.05))
 
 
 def test_missing_source_tone_fails():
     t = record()
     with pytest.raises(MeasureError, match="no two tones"):
-        level(t, load(t, LOW_DBM), tone(t, emf(LOW_DBM), F1))
+        figures(t, load(t, LOW_DBM), tone(t, emf(LOW_DBM), F1))
 
 
 def test_no_output_fails():
     t = record()
     with pytest.raises(MeasureError, match="no fundamental"):
-        level(t, np.full_like(t, 1.1), source(t, LOW_DBM))
+        figures(t, np.full_like(t, 1.1), source(t, LOW_DBM))
 
 
 def test_short_record_fails():
     t = record(duration=19e-9)
     with pytest.raises(MeasureError, match="need at least 20 ns"):
-        level(t, load(t, LOW_DBM), source(t, LOW_DBM))
+        figures(t, load(t, LOW_DBM), source(t, LOW_DBM))
 
 
 def test_coarse_step_fails():
     t = record(step=5e-12)
     with pytest.raises(MeasureError, match="samples a period"):
-        level(t, load(t, LOW_DBM), source(t, LOW_DBM))
+        figures(t, load(t, LOW_DBM), source(t, LOW_DBM))
 
 
 def test_time_going_back_fails():
     t = record()
     t[500] = t[498]
     with pytest.raises(MeasureError, match="strictly increasing"):
-        level(t, load(t, LOW_DBM), source(t, LOW_DBM))
+        figures(t, load(t, LOW_DBM), source(t, LOW_DBM))
 
 
 def test_missing_level_fails(write_wrdata, tmp_path):
