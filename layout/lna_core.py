@@ -55,6 +55,9 @@ CURRENTS = {
     "icb": 0.261,  # through R_cb
     "vdd": 2.732,  # into the core's VDD
     "vss": 2.724,  # out of the core's VSS
+    # The detectors draw only in test mode, so their supply was read from the core's
+    # schematic alone at ff_hot with EN and TEST high (100 uA at ff_cold, none with TEST low).
+    "vdd_det": 0.119,  # into vdd_det
 }
 CORE_CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "lna_core.toml"
 CHECKS = {}  # what: (mA, rated mA), for every strap and cut array checked
@@ -68,6 +71,8 @@ GRID = 0.005
 VIA_PITCH = 0.48  # cut and space, Via1 to Via4
 MIN_AREA = 0.15  # above M2.d to M5.d
 NPN_PITCH = 7.11  # pSD height of an npn13G2, so neighbours in a column share pSD
+DETECTOR_RAIL = 1.5  # vdd_det on Metal2 along the top edge
+DETECTOR_RAIL_SPACE = 1.0  # above the bias block
 
 # SIZES
 # Every size that the input network's tuning may move, as in design/darlington.sp,
@@ -290,6 +295,9 @@ class Mos:
     three are at least span wide, so drops can land side by side."""
 
     def __init__(self, layout, pcell, w, l, ng, reach=0.9, span=0.0):
+        # The cache below is keyed on id(layout), so the layout is held here to keep a
+        # later layout from taking the same id.
+        self.layout = layout
         device = Device(layout, pcell, w=w, l=l, ng=ng)
         part = Cell(layout, f"{pcell}_{w}_{l}_{ng}_{reach:.2f}_{span:.2f}".replace(".", "p"), labelled=False)
         self.cell = part.cell
@@ -487,11 +495,11 @@ def microns(value):
 DROP_PITCH = 0.85  # Metal3 drops of 0.5 um side by side
 
 
-def mos_row(cell, items, x, line, tie, mirror=False, align="gate", draw_tie=True, gap=1.0):
+def mos_row(cell, items, x, line, tie, mirror=False, align="gate", draw_tie=True, gap=1.0, tie_end=None):
     """Devices side by side from x in one orientation, each item (name, pcell, w, l, ng,
-    tied, drops), with a tie strip (ntap1 or ptap1) along the row. Unmirrored, the
-    gates face down and the tie lies above. Actives line up on their gate side or on
-    their tie side. A tied device has its even strips on the tie. Each device gets
+    tied, drops), with a tie strip (ntap1 or ptap1) along the row, on to tie_end where
+    a longer row shares it. Unmirrored, the gates face down and the tie lies above.
+    Actives line up on their gate side or on their tie side. A tied device has its even strips on the tie. Each device gets
     room for its Metal3 drops, whose places come back under "drops"."""
     heights = [microns(w) / ng for _, _, w, _, ng, _, _ in items]
     top = max(heights)
@@ -515,7 +523,7 @@ def mos_row(cell, items, x, line, tie, mirror=False, align="gate", draw_tie=True
     tie_bottom = line + tie_low if not mirror else line - tie_low - 1.0
     strip = None
     if draw_tie:
-        tap = Device(cell.layout, tie, w=f"{end - x:.3f}u", l="1u")
+        tap = Device(cell.layout, tie, w=f"{max(end, tie_end or end) - x:.3f}u", l="1u")
         strip = cell.place(tap, x, tie_bottom, tie=True)["1"][1]
     cell.rect("ThickGateOx", box(x - 0.62, line - sign * 1.05, end + 0.62, line + sign * (top + 0.52)))
     if items[0][1] == "pmosHV":
@@ -969,7 +977,7 @@ def detector_pair(layout, labelled=True):
 
     # TWO INSTANCES, ONE ORIENTATION
     names = {"in": {"rf": "det_a", "vdet": "vdet_in", "e": "xdet_in_e", "b": "xdet_in_b",
-                    "ndet": "ndet", "vdd": "vdd", "vss": "vss"},
+                    "ndet": "ndet", "vdd": "vdd_det", "vss": "vss"},
              "out": {"rf": "det_b", "vdet": "vdet_out", "e": "xdet_out_e", "b": "xdet_out_b"}}
     shifts = [cell.instance(unit, 0.0, 0.0, names["in"]), cell.instance(unit, step, 0.0, names["out"])]
 
@@ -1136,7 +1144,7 @@ def bias(layout, labelled=True):
 
     # FEED FOLLOWER
     # Its own well is its source, so its tie carries feed.
-    follow = mos(layout, "pmosHV", "64u", "1u", 8, reach=1.6, span=3 * DROP_PITCH)
+    follow = mos(layout, "pmosHV", "128u", "1u", 16, reach=1.6, span=3 * DROP_PITCH)
     follow_x = x0 + 8.0
     follower = cell.place(follow, follow_x, 32.0)
     width = follow.strips[-1].right + 0.07
@@ -1174,17 +1182,19 @@ def bias(layout, labelled=True):
         ("xmpullup", "pmosHV", "0.5u", "20u", 1, True, 2),
         ("xmpcb", "pmosHV", "7.5u", "2u", 3, True, 2),
         ("xmpdet", "pmosHV", "16u", "2u", 8, True, 2),
+        ("xmfeed", "pmosHV", "48u", "2u", 24, True, 1),
     ]
     p3_items = ([(f"xmpb{k}", "pmosHV", "2u", "4u", 1, True, 1) for k in range(1, 9)]
                 + [("xminject", "pmosHV", "12u", "4u", 6, True, 1),
-                   ("xmfeed", "pmosHV", "24u", "2u", 12, True, 1),
                    ("xmpbuf", "pmosHV", "34u", "2u", 17, True, 1)])
     p2_items = [(f"xmpr{k}", "pmosHV", "8u", "4u", 4, True, 1) for k in range(1, 9)]
     p1_items = [(f"xmpa{k}", "pmosHV", "8u", "4u", 4, True, 1) for k in range(1, 9)]
     line4 = channel_top + 1.5
     line3 = line4 + 2.5 + 1.2 + 1.0 + 2.0 + 1.2
-    p3, p4_tie, _, _ = mos_row(cell, p3_items, x0, line3, "ntap1", mirror=True)
+    # xmfeed is too long for the upper row, so it ends the lower one, and the upper
+    # row's tie runs on over it.
     p4, _, p4_end, _ = mos_row(cell, p4_items, x0 + 2.5, line4, "ntap1", draw_tie=False)
+    p3, p4_tie, _, _ = mos_row(cell, p3_items, x0, line3, "ntap1", mirror=True, tie_end=p4_end)
     line2 = line3 + 2.0
     p2, p2_tie, p2_end, (_, tie_top) = mos_row(cell, p2_items, x0, line2, "ntap1")
     line1 = tie_top + 2.0 + 1.2
@@ -1196,7 +1206,7 @@ def bias(layout, labelled=True):
     span(cell, "pbias", "Metal2", [p3[f"xmpb{k}"]["B"][1] for k in range(1, 9)])
     span(cell, "reference_collector", "Metal2", [p2[f"xmpr{k}"]["B"][1] for k in range(1, 9)])
     ptat_base_line = span(cell, "ptat_base", "Metal2", [p1[f"xmpa{k}"]["B"][1] for k in range(1, 9)])
-    span(cell, "pbias", "Metal1", [p4["xmpcb"]["G"][1], p4["xmpdet"]["G"][1]])
+    span(cell, "pbias", "Metal1", [p4[name]["G"][1] for name in ("xmpcb", "xmpdet", "xmfeed")])
     x_pbias, x_vdd = x0 + 0.6, p4_end - 0.6
     strap(cell, "pbias", x_pbias, [p3["xmpb1"]["B"], p3["xmpb1"]["G"], p2["xmpr1"]["G"], p1["xmpa1"]["G"]])
     strap(cell, "vdd", x_vdd, [("Metal1", p4_tie), ("Metal1", p2_tie)])
@@ -1247,7 +1257,7 @@ def bias(layout, labelled=True):
         "vss": [(("Metal1", nmos_tie), x0 + 30.0), (("Metal3", straps["vss"]), straps["vss"].center().x),
                 row_drop(p4, "xmpullup", "G", 1), (("Metal2", follower["B"][1]), follow_drops[2]),
                 (("Metal1", vss_rail), 1.0)],
-        "feed": [(feed_node, string_x + 1.7), (p3["xmfeed"]["B"], rx - 4.0), row_drop(n, "xmclear", "B", 1),
+        "feed": [(feed_node, string_x + 1.7), row_drop(p4, "xmfeed", "B", 0), row_drop(n, "xmclear", "B", 1),
                  (follower["A"], follow_drops[0])],
         "reference_collector": [(("Metal3", reference_collector), xr + 0.65),
                                 (("Metal3", comp_pad), comp_pad.center().x), (follower["G"], follow_drops[1]),
@@ -1331,7 +1341,8 @@ def lna_core(layout, labelled=True):
     cell.instance(pair, pair_x, pair_y, {"b1": "b1", "e1": "e1", "b2x": "b2x", "e2": "e2", "c2": "c2",
                                          "vc1": "xpair_vc1"})
     cell.instance(stage, pair_x + plan["q3_x"], pair_y, {"col": "col"})
-    top = bias_cell.cell.dbbox().top
+    # The detectors' own supply runs along the top edge above the bias block
+    top = bias_cell.cell.dbbox().top + DETECTOR_RAIL_SPACE + DETECTOR_RAIL
     detectors_x = snap(pair_x + plan["q3_x"] + plan["q3"].bbox.right + 14.0 - detectors.cell.dbbox().left)
     detectors_y = snap(top - detectors.cell.dbbox().top)
     shift = cell.instance(detectors, detectors_x, detectors_y, {
@@ -1379,13 +1390,20 @@ def lna_core(layout, labelled=True):
     carry("vss cuts to the bias channel", bias_vss, cuts=cut_count(vss_cuts, "Metal1", "Metal3"))
     carry("vss cuts on the bias track", bias_vss, cuts=cut_count(track_cuts, "Metal3", "Metal4"))
 
-    # Risers to the detector pair's rails, left of it
+    # VSS riser to the detector pair's rail, left of it
     riser = detectors_x + detectors.cell.dbbox().left - 6.0
-    top_rail, low_rail = ports["vdd"][1], ports["vss"][1]
-    cell.rect("Metal2", box(riser, rail - 3.5, riser + 2.0, top_rail.top))
-    cell.rect("Metal2", box(riser, top_rail.bottom, top_rail.left + 1.0, top_rail.top))
+    low_rail = ports["vss"][1]
     cell.rect("Metal1", box(riser + 2.5, rail + 2.0, riser + 4.5, low_rail.top))
     cell.rect("Metal1", box(riser + 2.5, low_rail.bottom, low_rail.left + 1.0, low_rail.top))
+
+    # DETECTOR SUPPLY
+    # vdd_det never meets vdd inside the core. The detector pair's rail is carried on
+    # at its height to both edges.
+    detector_rail = ports["vdd_det"][1]
+    if abs(detector_rail.top - top) > 1e-6 or abs(detector_rail.height() - DETECTOR_RAIL) > 1e-6:
+        raise DrawError("lna_core: the detector pair's supply rail is not on the top edge")
+    vdd_det = cell.wire("vdd_det", "Metal2", box(0.0, detector_rail.bottom, right, detector_rail.top))
+    carry("vdd_det rail", CURRENTS["vdd_det"], ["Metal2"], vdd_det.height())
 
     # BIAS OUTPUTS
     # icb down onto the cascode's base strap, nbuf out to the right edge, ndet up to
@@ -1426,6 +1444,8 @@ def lna_core(layout, labelled=True):
         ("vss", "Metal1", box(0.0, vss.bottom, 1.0, vss.top)),
         ("vdd", "Metal2", box(right - 1.0, rail - 3.5, right, rail + 1.5)),
         ("vss", "Metal1", box(right - 1.0, rail + 2.0, right, rail + 12.0)),
+        ("vdd_det", "Metal2", box(0.0, vdd_det.bottom, 1.0, vdd_det.top)),
+        ("vdd_det", "Metal2", box(right - 1.0, vdd_det.bottom, right, vdd_det.top)),
         ("icb", "Metal4", box(edge - 1.0, icb.bottom, edge, icb.top)),
         ("ndet", "Metal4", box(edge - 1.0, tracks["ndet"] - 0.25, edge, tracks["ndet"] + 0.25)),
     ])

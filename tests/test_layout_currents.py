@@ -24,6 +24,20 @@ def test_the_core_carries_its_currents():
         assert rating >= lna_core.MARGIN * current - 1e-9, what
 
 
+def test_the_detector_supply_is_checked():
+    lna_core.CHECKS.clear()
+    draw(lna_core.lna_core)
+    current, rating = lna_core.CHECKS["vdd_det rail"]
+    assert current == lna_core.CURRENTS["vdd_det"] > 0
+    assert rating >= lna_core.MARGIN * current
+
+
+def test_a_larger_detector_current_stops_the_drawing(monkeypatch):
+    monkeypatch.setitem(lna_core.CURRENTS, "vdd_det", 5.0)
+    with pytest.raises(lna_core.DrawError, match="vdd_det rail"):
+        draw(lna_core.lna_core)
+
+
 def test_a_larger_emitter_current_stops_the_drawing(monkeypatch):
     monkeypatch.setitem(lna_core.CURRENTS, "ie2", 10.0)
     with pytest.raises(lna_core.DrawError, match="e2 strap"):

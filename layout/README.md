@@ -12,7 +12,7 @@ The picture is generated from the drawn GDS by `make layout-picture` (layout/plo
 
 ## Floorplan
 
-The core is 369.9 um wide and 207.8 um tall (76865 um2), as read from the bounding box
+The core is 369.9 um wide and 210.3 um tall (77790 um2), as read from the bounding box
 of the top cell. Coordinates below are in um from its origin, with the left edge at
 x = 0 and the bottom edge at y = -4.0. The bias block fills the left side. Its replica
 (helper, reference, xre1r, xroffset, xrhc and the feed resistors) sits at its lower
@@ -21,7 +21,8 @@ as the pair's, so they line up row for row.
 The pair and the cascode stand side by side as three columns (Q1, Q2, Q3), so every RF
 port leaves downwards on the bottom edge, facing the off-core coils. Their decoupling
 capacitors are stacked above them. The detector pair takes the upper right, with its
-four ports on the top edge.
+four ports on the top edge. Their own supply, vdd_det, runs along the whole top edge
+above the bias block and never meets the core's VDD.
 
 | Port | Edge | x (um) | y (um) | Metal | Width (um) | Goes to |
 |---|---|---|---|---|---|---|
@@ -31,15 +32,16 @@ four ports on the top edge.
 | b2x | bottom | 187.62 to 191.9 | -4.0 | Metal2 | 4.28 | Lt |
 | e2 | bottom | 192.5 to 196.105 | -4.0 | Metal3 | 3.605 | ground plane |
 | col | bottom | 216.855 to 220.05 | -4.0 | Metal3 | 3.195 | Ld, Rd, the load capacitor and the buffer |
-| det_a | top | 249.2 to 251.0 | 203.8 | Metal3 | 1.8 | tone divider |
-| vdet_in | top | 274.7 to 276.5 | 203.8 | Metal3 | 1.8 | pin |
-| det_b | top | 316.9 to 318.7 | 203.8 | Metal3 | 1.8 | RFOUT |
-| vdet_out | top | 342.4 to 344.2 | 203.8 | Metal3 | 1.8 | pin |
+| det_a | top | 249.2 to 251.0 | 206.3 | Metal3 | 1.8 | tone divider |
+| vdet_in | top | 274.7 to 276.5 | 206.3 | Metal3 | 1.8 | pin |
+| det_b | top | 316.9 to 318.7 | 206.3 | Metal3 | 1.8 | RFOUT |
+| vdet_out | top | 342.4 to 344.2 | 206.3 | Metal3 | 1.8 | pin |
 | nbuf | right | 369.9 | 71.5 to 72.0 | Metal4 | 0.5 | buffer sink gate |
 | test | left | 0.0 | 80.5 to 81.0 | Metal4 | 0.5 | pin |
 | en | left | 0.0 | 81.5 to 82.0 | Metal4 | 0.5 | pin |
 | vdd | left and right | 0.0 and 369.9 | 68.4 to 73.4 | Metal2 | 5.0 | supply |
 | vss | left and right | 0.0 and 369.9 | 73.9 to 83.9 | Metal1 | 10.0 | ground |
+| vdd_det | left and right | 0.0 and 369.9 | 204.8 to 206.3 | Metal2 | 1.5 | detector supply |
 
 The ports b1, e1, e2 and col are the column straps, run on for 5.67 um from the bottom
 of the columns to the edge. VDD and VSS are labelled on both edges, on the same rails. Below Q1 the e1 strap widens over the width of both of the
@@ -52,7 +54,8 @@ bottom edge its own route (series L and R, shunt C at the core's end) and nbuf a
 
 The supply rails cross the whole core under the bias block's routing channel and
 through the pair's own rails. VDD is 5 um of Metal2 and VSS 10 um of Metal1, each
-rated 10 mA, so either edge alone can feed the whole core.
+rated 10 mA, so either edge alone can feed the whole core. The vdd_det rail is rated
+3 mA, against the detectors' 0.119 mA in test mode.
 
 ## Sizes
 
@@ -110,7 +113,9 @@ own default is 1 um. LVS compares the two.
   Metal2 bar across the middle. The eight instances of the PTAT copy (xmpa) and of
   the reference copy (xmpr) each fill a row, and the eight of the diode (xmpb) start
   a third. Two mirrored rows share one ntap1 strip, which ties the well along the
-  whole length (LU.a). The follower xmfollow has its own well, tied to feed.
+  whole length (LU.a). The follower xmfollow has its own well, tied to feed. The feed
+  pull-up xmfeed (48 um, 24 fingers) ends the lower of the middle pair of rows, and
+  the tie of the row above runs on over it.
 - Every net of the bias block between the NMOS row, the PMOS rows, the replica and
   the PTAT core runs on its own Metal4 track in one routing channel, joined by Metal3
   drops. The script refuses a routing wire that comes within 0.3 um (0.25 um on
@@ -170,6 +175,12 @@ run again from its deck with zero-volt sources in series with each branch.
 | through R_cb (icb) | 0.261 |
 | into the core's VDD | 2.732 |
 | out of the core's VSS | 2.724 |
+| into vdd_det, test mode | 0.119 |
+
+The detectors draw only in test mode. Their figure comes from the core's schematic
+alone at ff_hot with EN and TEST high (a deck in the manner of benches/core_dc.sp, run
+by hand with vdd_det on its own source). The same deck gave 0.100 mA at ff_cold and
+nothing with TEST low.
 
 The straps of e2, c2 and col are held to the larger of their ff_hot current and the
 upper end of the pair_current row (7.0 mA), which the script reads from
@@ -189,7 +200,7 @@ are not rated for. At 7.0 mA these straps carry 1.83 to 2.06 times it.
 | VSS cuts onto the bias channel's track | 0.656 | 1.60 | 2.44 |
 | icb cuts at its track | 0.261 | 0.40 | 1.53 |
 
-The table lists the least margins of the 38 checks. The bias block's share of each
+The table lists the least margins of the 39 checks. The bias block's share of each
 supply is what the pair and the cascode leave of the core's current.
 
 ## Straps to the ports
@@ -231,15 +242,15 @@ ring. It measures the space between two wide lines, which the deck's shielded ch
 misses. The kit's main and maximal decks report no LU.b or M1.e error on the drawings
 of those three tests.
 
-The run of `signoff run signoff/lna_core.toml` on 2026-12-24, on the core with the pair's
-returns on e2, ended in SIGNOFF PASS, and `make kit-rules` found no violation of LU.b
-or of any wide-metal rule.
+The run of `signoff run signoff/lna_core.toml` on 2026-12-24, on the core with xmfeed
+at 48 um, xmfollow at 128 um and the detectors on vdd_det, ended in SIGNOFF PASS, and
+`make kit-rules` found no violation of LU.b or of any wide-metal rule.
 
 | Check | Result |
 |---|---|
 | DRC, main and maximal decks | no violation |
-| LVS | 252 devices and 15 ports match |
-| Extraction | 2538 fF of wiring capacitance, no wire resistance |
+| LVS | 252 devices and 16 ports match |
+| Extraction | 2577 fF of wiring capacitance, no wire resistance |
 | Fault layout_missing_via | caught by LVS |
 | pair_current | met at tt, ss_cold and ff_hot |
 
@@ -250,7 +261,7 @@ tt,ss_cold,ff_hot --schematic --samples 0` and lie within 0.02 % of them.
 
 | Corner | Extracted (mA) | Schematic (mA) |
 |---|---|---|
-| tt | 4.107 | 4.107 |
+| tt | 4.108 | 4.107 |
 | ss_cold | 2.774 | 2.773 |
 | ff_hot | 5.750 | 5.748 |
 
