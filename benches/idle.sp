@@ -2,8 +2,10 @@
 .include design/lna.sp
 
 * The two halves of lna, so the probes inside the core resolve on its extracted layout too
-xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vss lna_periphery
-xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vdd vss lna_core
+xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vdd_det vss lna_periphery
+* TONE sees the tester's 50 ohm source at rest, referred to the bench's ground.
+rtone tone 0 50
+xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vdd_det vss lna_core
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0
 

@@ -3,6 +3,8 @@
 .param ten=2u
 
 xlna rfin rfout tone vdet_in vdet_out en test vdd vss lna
+* TONE sees the tester's 50 ohm source at rest, referred to the bench's ground.
+rtone tone 0 50
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0
 

@@ -2,16 +2,17 @@
 .include design/lna.sp
 
 * TESTER SETTINGS
-* The tone is -10 dBm available from 50 ohm, 0.2 V peak open circuit. The DC level is
-* only 0.1 V open circuit, because the switch's resistance grows with its own drop, so a
+* The tone is -16 dBm available from 50 ohm, 0.1 V peak open circuit, into the
+* unterminated TONE pin, which it drives to about 94 mV peak. The DC level is only
+* 0.05 V open circuit, because the switch's resistance grows with its own drop, so a
 * larger level would read the injection lower than the tone sees it.
-.param tone_emf=0.2 dc_emf=0.1
+.param tone_emf=0.1 dc_emf=0.05
 .param t_tone=80n t_dc=160n t_stop=200n t_read=20n
 .csparam t_tone={t_tone} t_dc={t_dc} t_stop={t_stop} t_read={t_read} test_high={vdd}
 
 * SUPPLY AND PINS
 vvdd vdd_source 0 {vdd}
-.param pin_scale=0
+.param pin_scale=1
 .include benches/pins.sp
 ven en_drive 0 {vdd}
 ren en_drive en 1k

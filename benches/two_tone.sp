@@ -2,6 +2,8 @@
 .include design/lna.sp
 
 xlna rfin rfout tone vdet_in vdet_out en test vdd vss lna
+* TONE sees the tester's 50 ohm source at rest, referred to the bench's ground.
+rtone tone 0 50
 vdd vdd_source 0 {vdd}
 .param pin_scale=1
 .include benches/pins.sp

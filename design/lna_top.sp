@@ -22,10 +22,10 @@ lstrap_col col col_mid {l_strap_col/3}
 rstrap_col col_mid col_port {r_strap_col/3}
 .ends core_straps
 
-.subckt lna_periphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vss
+.subckt lna_periphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vdd_det vss
 xstraps b1 e1 b2x e2 col b1_port e1_port b2x_port e2_port col_port core_straps
 xinput rfin b1_port e1_port b2x_port e2_port feed vss input_network
-xsupply vdd vdd_rf e2_port supply
+xsupply vdd vdd_rf vdd_det e2_port vss supply
 xload col_port load vdd_rf vss load
 xbuffer load rfout nbuf vdd vss buffer
 xtest tone rfin det_a test vss test_path
@@ -36,6 +36,6 @@ cwire_nbuf nbuf vss 60f                   ; 150 um of Metal4 to the buffer sink,
 * signoff renames the core's inner nets for its extracted layout only where the core is
 * instantiated in the deck.
 .subckt lna rfin rfout tone vdet_in vdet_out en test vdd vss
-xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vss lna_periphery
-xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vdd vss lna_core
+xperiphery rfin rfout tone b1 e1 b2x e2 feed col det_a nbuf test vdd vdd_rf vdd_det vss lna_periphery
+xcore b1 e1 b2x e2 feed col det_a rfout vdet_in vdet_out nbuf en test vdd_rf vdd_det vss lna_core
 .ends lna

@@ -1,7 +1,11 @@
 .subckt test_path tone rfin det_a test vss
 
-* TONE TERMINATION
-xrterm tone vss vss rppd w=10u l=1.65u   ; 50 ohm
+* TONE INPUT
+* TONE carries no 50 ohm termination. Its tone current would return through the VSS
+* pin, and with the nominal pins (0.1 nH) 2 mA of it raised about 7 mV at 5.5 GHz on
+* the amplifier's ground against 1.7 mV of injection at RFIN. The pin sees the divider
+* and the attenuator, about 750 ohm, so the tester's 50 ohm source drives it near open
+* circuit, and the tone current is about 0.12 mA.
 
 * INJECTION
 * RFIN sits about 35 dB below TONE, so RFOUT stays near 15 mV peak at typical gain.

@@ -50,7 +50,7 @@ Pins
      - high (with EN high) closes the test switch and biases both detectors
    * - TONE
      - test input
-     - 50 ohm rppd termination to VSS
+     - about 750 ohm to VSS through the divider and the attenuator, not terminated
      - tester's tone and DC level in test mode, may be left open in normal mode
    * - VDET_IN
      - DC output
@@ -342,7 +342,7 @@ supply must be able to deliver it.
 Layout
 ------
 
-lna_core measures 369.9 by 206.8 um (``make layout``). Its floorplan, DRC, LVS and
+lna_core measures 369.9 by 210.3 um (``make layout``). Its floorplan, DRC, LVS and
 extraction are described in the layout notes, "Layout of lna_core".
 
 .. figure:: lna_core_layout.png
@@ -375,15 +375,16 @@ Tester setup
    * - RFIN, RFOUT
      - 50 ohm to VSS, as in normal operation
    * - tone at TONE
-     - 5.5 GHz CW, -10 dBm available from 50 ohm (0.2 V peak EMF)
+     - 5.5 GHz CW, -16 dBm available from 50 ohm (0.1 V peak EMF), about 94 mV peak
+       at the unterminated pin
    * - DC level at TONE
-     - 0.1 V EMF from the same 50 ohm source, about 48 mV at the pin
+     - 0.05 V EMF from the same 50 ohm source, about 47 mV at the pin
    * - DC voltmeters
      - VDET_IN, VDET_OUT, TONE and RFIN
 
 The DC level is kept small because the switch's on-resistance grows with its own
 drop, and a larger level would read the injection lower than the tone sees it. The
-detector rises are only 0.5 to 3.8 mV over the corners, so the voltmeters must resolve
+detector rises are only 0.6 to 10.8 mV over the corners, so the voltmeters must resolve
 microvolts. The testbench reads to 1 uV.
 
 Procedure
@@ -423,20 +424,20 @@ The typical values below come from the testmode bench at tt and are kept in
      - Typical
    * - TONE at DC
      - below 20 mV, so no ratio can be formed
-     - 48.3 mV
+     - 46.9 mV
    * - DC ratio r
      - outside 0.022 to 0.046
-     - 0.0336
+     - 0.0340
    * - detector A rise
      - below half the typical rise
-     - 0.78 mV
+     - 0.73 mV
    * - detector B amplitude
      - below half the typical amplitude, scaled by the measured injection over the
        typical injection
-     - 12.6 mV
+     - 18.7 mV
 
-The ratio window lies about 20 % outside the corners' range (0.0287 at ss_hot to
-0.0391 at ff_cold in the sign-off run). An open RFIN termination reads a ratio near 1
+The ratio window lies 24 % below and 16 % above the corners' range (0.0291 at ss_hot
+to 0.0395 at ff_cold in the sign-off run). An open RFIN termination reads a ratio near 1
 and a missing connection at TONE reads 0 V there. The two rise floors reject a part
 with the tone absent, because an absent tone would otherwise read as the typical gain.
 The testmode_tone_off bench shows this rejection at every corner.
@@ -457,7 +458,7 @@ A_in and A_out are the amplitudes of detectors A and B. The second term takes ou
 1/8 divider ahead of detector A. The third term is the injection at 5.5 GHz. At DC the
 RFIN node sees only its 50 ohm termination, but at 5.5 GHz it also sees the matched
 input, 25 ohm in all, while the series resistance of the attenuator and the switch is
-the same in both. The trim is a single constant, -0.873 dB, taken once from the
+the same in both. The trim is a single constant, -1.305 dB, taken once from the
 testmode bench at tt as S21 at 5.5 GHz minus the untrimmed estimate. ``make trim``
 regenerates it, and it is never adjusted per part.
 
@@ -488,10 +489,12 @@ Test-mode accuracy
 ~~~~~~~~~~~~~~~~~~
 
 The testmode bench compares the estimate with the bench's own .sp result at 5.5 GHz
-with TEST low, so the error below includes the test mode's loading, the compression at
-the test level, the injection's residual between DC and 5.5 GHz and the detector law.
-These parts are not measured separately. All figures come from the testmode readings of
-the sign-off run, except the law error.
+with TEST low, both behind the nominal pin model, so the error below includes the test
+mode's loading, the compression at the test level, the injection's residual between DC
+and 5.5 GHz, the ground pin's share and the detector law. These parts are not measured
+separately. All figures come from the testmode readings of the sign-off run, except the
+law error. On ideal pins the same bench gives errors of 0.01 to 0.52 dB (ff_hot), which
+the own row on ideal pins holds.
 
 .. list-table::
    :header-rows: 1
@@ -506,49 +509,49 @@ the sign-off run, except the law error.
      - Error (dB)
      - Law error (dB)
    * - tt
-     - 1.310
-     - 0.0336
-     - 0.78
-     - 1.51
-     - 19.31
-     - 19.31
+     - 1.294
+     - 0.0340
+     - 0.73
+     - 3.29
+     - 22.51
+     - 22.51
      - 0 (trim point)
      - 0.036
    * - ss_cold
-     - 1.025
-     - 0.0322
-     - 1.03
-     - 1.01
-     - 16.40
-     - 16.68
-     - +0.28
+     - 1.015
+     - 0.0325
+     - 0.90
+     - 2.38
+     - 20.27
+     - 20.59
+     - +0.32
      - 0.031
    * - ss_hot
-     - 1.181
-     - 0.0287
-     - 0.67
-     - 0.50
-     - 16.36
-     - 16.56
-     - +0.20
+     - 1.164
+     - 0.0291
+     - 0.58
+     - 0.89
+     - 18.79
+     - 19.13
+     - +0.33
      - 0.033
    * - ff_hot
-     - 1.586
-     - 0.0355
-     - 0.63
-     - 2.39
-     - 22.03
-     - 21.81
-     - -0.21
+     - 1.566
+     - 0.0360
+     - 0.64
+     - 5.15
+     - 24.87
+     - 24.60
+     - -0.27
      - 0.035
    * - ff_cold
-     - 1.432
-     - 0.0391
-     - 0.97
-     - 3.76
-     - 21.28
-     - 21.09
-     - -0.18
+     - 1.420
+     - 0.0395
+     - 0.98
+     - 10.84
+     - 25.65
+     - 25.49
+     - -0.16
      - 0.027
 
 Over the 20 mismatch samples at tt the error is +0.023 dB on average with a sigma of

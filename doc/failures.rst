@@ -149,36 +149,44 @@ rises, so 60 uA leaves a margin of 1.6. The cost is 0.08 mW at tt (21.10 mW).
 Note that the margin shrinks as Cb grows, since the feed's slew is the pull-up current
 over Cb.
 
-The figures below come from ``signoff sim`` of startup, startup_enable, idle and standby
-on 2026-12-24 with lna_core simulated from its schematic, because the layout does not
-draw the two new sizes yet. The redrawn core with the old sizes, extracted, still peaks
-at 9.9 times its final current at ff_cold and settles in 2.40 us at ss_cold, so the
-startup rows stay pending on the extraction until the new sizes are drawn.
+The "schematic" column below comes from ``signoff sim`` of startup, startup_enable,
+idle and standby on 2026-12-24 with lna_core simulated from its schematic, made before
+the layout drew the two new sizes. The "extracted" column comes from the sign-off run
+(``signoff run signoff/lna.toml``, 2026-12-24) with the core drawn with xmfeed at 48 um
+and xmfollow at 128 um and simulated from its extraction, behind the pin model. The
+"before" column is the core drawn with the old sizes, extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - before
-     - after
+     - schematic
+     - extracted
    * - peak over final current, both ramps and EN, worst corner
      - 10.2 (ff_cold, EN)
+     - 1.00
      - 1.00
    * - t95, 1 us ramp, ss_cold
      - 2.24 us
      - 1.74 us
+     - 1.77 us
    * - t95, 100 ns ramp, ss_cold
      - 1.51 us
      - 1.00 us
+     - 1.13 us
    * - t95 after EN rises, ss_cold
      - 1.40 us
      - 0.90 us
+     - 0.93 us
    * - idle power at tt
      - 21.02 mW
+     - 21.10 mW
      - 21.10 mW
    * - standby current at 2.75 V, worst corner
      - 0.042 uA
      - 0.042 uA
+     - 0.048 uA (ff_hot)
 
 Slow start of the PTAT core
 ---------------------------
@@ -506,3 +514,104 @@ readings, which is exactly when a new trim is needed.
 
 Fix: the generator no longer reads the bench's exit code. It needs readings newer
 than its own start, and fails without them.
+
+Loop through the VDD pin near 17 GHz
+------------------------------------
+
+Once the core was drawn again with its new ports and simulated from its extraction
+behind the pin model, the sp bench at tt gave K -0.23 near 17 GHz. Tuning runs, scratch
+copies of that deck at tt with one change each, found the loop:
+
+* the buffer's collector on an ideal supply instead of the VDD pin: K above 1 over
+  0.1 to 20 GHz;
+* the detectors' supply on an ideal source: the dip moved to 31.5 GHz (K -0.06),
+  outside the row's range but not gone;
+* a larger base resistor at the follower, and an RC from the follower's collector to
+  VSS: neither was kept (figures not kept).
+
+Detector B's input capacitor hangs on RFOUT, and its junctions tie RFOUT to the
+detectors' supply. With that supply joined straight to the VDD pin, whose 0.5 nH the
+follower's collector current also crosses, the output reached the follower's collector
+through the pin.
+
+Fix: the detectors' supply vdd_det is fed from VDD through about 200 ohm of rsil and
+held to VSS by 1.9 pF on chip, 0.4 ns together. The detectors draw about 90 uA in test
+mode, so the drop is 18 mV and common to both readings. In the sign-off run of
+2026-12-24 (extracted core, pin model) K is 1.74 at tt and 1.50 at worst (ff_cold).
+
+Ground inductance of 0.5 nH
+---------------------------
+
+The ground bench runs the sp deck with 0, 0.05, 0.2 and 0.5 nH on VSS. With 0.5 nH,
+K falls to 0.37 at ff_cold (near 7 GHz) and stays below 1 at every corner (0.40 at
+ff_hot, 0.59 at tt, 0.68 at ss_cold, 0.79 at ss_hot), and abs(delta) reaches 1.05 at
+ff_cold and 1.02 at ff_hot (sign-off run of 2026-12-24, extracted core). With 0 nH K is
+7.6 or more, and with 0.05 and 0.2 nH S11 and S21 meet their limits at every corner.
+
+At 7 GHz 0.5 nH is 22 ohm, so the whole macro moves on the pin against the bench's
+ground, to which RFIN and RFOUT are referred. Tuning runs at ff_cold, each a scratch
+copy of the ground deck with one change, did not find one return to move:
+
+* the load's capacitor Cload returned to vdd_rf instead of VSS;
+* 200 ohm in series at the detector sink;
+* the detector hold capacitors on an ideal ground;
+* the VSS return of one block at a time on an ideal ground, which lowered K at 0.5 nH
+  in every case tried (which blocks were tried was not kept).
+
+None brought K at ff_cold above 1 (figures not kept). The rows on 0.5 nH stay pending
+with the figures above, and the integration condition of the datasheet covers 0.2 nH
+on VSS at most.
+
+Tone termination current through the ground pin
+-----------------------------------------------
+
+With the testmode bench behind the pin model, the estimate read 7.82 to 9.33 dB high
+over the five corners (ss_hot worst) against the 1 dB limit, while on ideal pins it
+stayed within 0.31 dB (sign-off run of 2026-12-24, extracted core, the pin-model run as
+an own row). At tt detector B rose by 18.08 mV with the pins against 3.1 mV without,
+while detector A rose by about 0.75 mV either way.
+
+TONE was terminated in 50 ohm of rppd to VSS. That termination took about 2 mA of the
+tone and returned it through the VSS pin, whose 0.1 nH and 0.1 ohm are about 3.5 ohm
+at 5.5 GHz, so the amplifier's ground moved by about 7 mV against about 1.7 mV of
+injection at RFIN, which is referred to the tester's ground. A scratch run of the
+bench's deck at tt with the termination returned to the bench's ground instead read
+detector B's rise as 3.53 mV.
+
+Fix: TONE has no termination. The pin sees the divider and the attenuator, about
+750 ohm, and the tester's 50 ohm source drives it near open circuit, so the tone is
+0.1 V EMF (-16 dBm available) instead of 0.2 V and the DC level 0.05 V instead of
+0.1 V, which keeps the levels at the pin. The trim was generated again, and the
+testmode bench now places the nominal pin model, as the other RF benches do. The
+estimate's error is then 0 to 0.33 dB (ss_hot) over the five corners with the pins
+and 0.01 to 0.52 dB (ff_hot) on ideal pins (``signoff sim`` of testmode at the five
+corners, 2026-12-24, extracted core).
+
+The model bench ignored its pin variant
+---------------------------------------
+
+The own row on the chain model with the nominal pin model printed 0.0076 dB at tt in
+the sign-off run of 2026-12-24, exactly the figure of the run on ideal pins. The model
+bench writes its own decks, and a run's pin_scale reaches them only through the run's
+header, which each deck included first. The block fixtures then set pin_scale again,
+and ngspice keeps the last definition, so every run of the model bench used the
+fixture's value.
+
+Fix: the fixtures no longer set pin_scale. The model bench writes its own default
+(ideal pins) ahead of the header, so a run's value comes later and wins. With the
+nominal pins the model misses the whole amplifier's S21 at 5.5 GHz by 0.64 dB at tt
+(21.87 against 22.50 dB, ``signoff sim`` of model at tt, extracted core) against the
+0.5 dB limit, and at ff_cold the buffer's two-tone run stops with its IM3 product
+below the numerical floor. The row on the pin model is pending with that figure, and
+the chain model stays on ideal pins until it meets it.
+
+A slow transient on an open TONE
+--------------------------------
+
+With the TONE termination removed, the model's input-stage two-tone run on ideal pins
+took 14 minutes at tt instead of about 2, because the bench left TONE open and the
+node hung on the divider alone. A scratch copy of that deck with 50 ohm from TONE to
+the bench's ground ran in 1.5 minutes.
+
+Fix: every bench that does not drive TONE now holds it with 50 ohm to its ground, as
+the tester's source at rest. The testmode bench drives it from its own 50 ohm source.

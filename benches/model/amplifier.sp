@@ -1,6 +1,6 @@
 * SUPPLY AND PINS
 vdd vdd_source 0 {vdd}
-.param pin_scale=0
+* pin_scale comes from the model bench, ahead of the run's header
 .include ../pins.sp
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -9,3 +9,5 @@ rtest test_drive test 1k
 
 * AMPLIFIER
 xlna in out tone vdet_in vdet_out en test vdd vss lna
+* TONE sees the tester's 50 ohm source at rest, referred to the bench's ground.
+rtone tone 0 50

@@ -1,6 +1,6 @@
 * SUPPLY AND PINS
 vdd vdd_source 0 {vdd}
-.param pin_scale=0
+* pin_scale comes from the model bench, ahead of the run's header
 .include ../pins.sp
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -12,9 +12,11 @@ rtest test_drive test 1k
 * terminated in 50 ohm. The core stays for the sink bias and the detector on RFOUT.
 xstraps b1 e1 b2x e2 col b1_port e1_port b2x_port e2_port col_port core_straps
 xinput rfin b1_port e1_port b2x_port e2_port feed vss input_network
-xsupply vdd vdd_rf e2_port supply
-xcore b1 e1 b2x e2 feed col det_a out vdet_in vdet_out nbuf en test vdd_rf vdd vss lna_core
+xsupply vdd vdd_rf vdd_det e2_port vss supply
+xcore b1 e1 b2x e2 feed col det_a out vdet_in vdet_out nbuf en test vdd_rf vdd_det vss lna_core
 xtest tone rfin det_a test vss test_path
+* TONE sees the tester's 50 ohm source at rest, referred to the bench's ground.
+rtone tone 0 50
 xload load_col load vdd_rf vss load
 xbuffer buffer_in out nbuf vdd vss buffer
 cwire_nbuf nbuf vss 60f

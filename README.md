@@ -23,9 +23,9 @@ tester screen the gain with one CW tone and DC voltmeters.
                                       | e2 --- 30 pF --- vdd_rf
                                       +--- route to VSS
 
- TONE --+-- 50 ohm to VSS
-        +-- Ratt -- hv switch (TEST) --> RFIN
-        +-- divider --> detector A -> VDET_IN      (both detectors on VDD)
+ TONE --+-- Ratt -- hv switch (TEST) --> RFIN
+        +-- divider --> detector A -> VDET_IN      (both detectors on vdd_det,
+                                                    200 ohm and 1.9 pF from VDD)
 ```
 
 | Block | File | Contents |
@@ -33,7 +33,7 @@ tester screen the gain with one CW tone and DC voltmeters.
 | lna | design/lna_top.sp | top level: lna_periphery and lna_core (design/lna.sp includes every block) |
 | lna_periphery | design/lna_top.sp | the core's straps, input network, RF supply, load, buffer and test path around the core |
 | core_straps | design/lna_top.sp | series L and R of the core's b1, e1, b2x, e2 and col straps, from design/straps.sp, which the layout script writes |
-| supply | design/supply.sp | the 3 nH choke from VDD to vdd_rf and the 30 pF from vdd_rf to Q2's emitter node |
+| supply | design/supply.sp | the 3 nH choke from VDD to vdd_rf, the 30 pF from vdd_rf to Q2's emitter node, and the detectors' supply vdd_det, 200 ohm from VDD with 1.9 pF to VSS |
 | input_network | design/input_network.sp | Cb, Lg, Lt with its 6 ohm, the RFIN shunt and the routes from the core to them |
 | load | design/load.sp | Ld, Rd and Cload, with the route from the cascode collector |
 | lna_core | design/lna_core.sp | Darlington pair, cascode, bias and both detectors, the detectors on their own supply pin vdd_det; drawn by layout/lna_core.py |
@@ -42,7 +42,7 @@ tester screen the gain with one CW tone and DC voltmeters.
 | bias | design/bias.sp | PTAT core, start-up, enable, Darlington replica, current sinks, detector switch logic |
 | detector | design/detector.sp | one HBT envelope detector, used twice |
 | buffer | design/buffer.sp | Q4 follower, its sg13_hv_nmos sink and the 28 ohm output resistor |
-| test_path | design/test_path.sp | TONE termination, attenuator, sg13_hv_nmos switch, divider to detector A |
+| test_path | design/test_path.sp | attenuator, sg13_hv_nmos switch, divider to detector A (TONE is not terminated) |
 | route | design/route.sp | a route outside the core as series L and R with a shunt C |
 | coil | design/coil.sp | lumped L with series R for Q = 10 at 5.5 GHz |
 
@@ -63,7 +63,7 @@ least eight repeated instances.
 | RFOUT | RF out | 50 ohm, DC blocked on chip |
 | EN | digital at VDD | high enables every bias |
 | TEST | digital at VDD | high closes the test switch and biases the detectors |
-| TONE | RF in | tester tone, 50 ohm rppd termination to VSS |
+| TONE | RF in | tester tone, about 750 ohm to VSS through the divider and the attenuator, no 50 ohm termination |
 | VDET_IN, VDET_OUT | DC out | detector outputs read by the tester |
 
 The macro is specified behind its pins as a package and board present them: 0.1 nH
