@@ -69,8 +69,8 @@ def two_tone_analysis(name, emf):
     # periods of each. The first 16 ns let the bias settle after the tones start.
     return f"""vtone1 src between 0 sin(0 {emf:.6g} 5.45e9)
 vtone2 between 0 0 sin(0 {emf:.6g} 5.55e9)
-rtone src in 50
-rtone_load out 0 50
+rsource src in 50
+rload out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
