@@ -615,3 +615,18 @@ the bench's ground ran in 1.5 minutes.
 
 Fix: every bench that does not drive TONE now holds it with 50 ohm to its ground, as
 the tester's source at rest. The testmode bench drives it from its own 50 ohm source.
+
+The model bench stopped on a name given twice
+---------------------------------------------
+
+The sign-off run of 2026-12-25 that followed the TONE termination gave no value for
+any row of the model bench: ngspice stopped each input-stage two-tone deck with
+"device already exists" at ``rtone src in 50``. The model bench writes the two-tone
+source and load itself, and the source had the name that the block fixtures now give
+the tone termination.
+
+Fix: the model bench names them rsource and rload, and a test builds every deck that
+the model bench writes for each fixture and checks that no element name is given
+twice. The model bench then ran at tt again (``signoff sim`` of model at tt,
+2026-12-25, extracted core): 0.0076 dB from the whole amplifier's S21 at 5.5 GHz on
+ideal pins, and 0.64 dB with the nominal pin model.

@@ -22,3 +22,34 @@ def test_deck_with_an_error_fails(tmp_path, ngspice):
     with pytest.raises(ModelError, match="broken.sp"):
         bench.simulate(tmp_path, "broken", deck)
 
+
+
+def element_names(text):
+    """Instance names of a deck's top level, outside .control and subcircuits, lower case."""
+    names, depth, control = [], 0, False
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif not control and depth == 0 and word and word[0] not in "*.+":
+            names.append(word)
+    return names
+
+
+@pytest.mark.parametrize("fixture", ["input_stage", "buffer", "amplifier"])
+def test_model_decks_name_each_element_once(fixture):
+    # ngspice stops on a name given twice ("device already exists"); the two-tone source
+    # once took the name of the fixture's tone termination.
+    text = (bench.FIXTURES / f"{fixture}.sp").read_text()
+    analyses = [bench.sp_analysis(fixture), bench.noise_analysis(fixture, bench.TERMINATIONS)]
+    if fixture in bench.TONE_EMF:
+        analyses.append(bench.two_tone_analysis(fixture, bench.TONE_EMF[fixture]))
+    for analysis in analyses:
+        names = element_names(text + "\n" + analysis)
+        assert len(names) == len(set(names)), sorted(n for n in set(names) if names.count(n) > 1)
