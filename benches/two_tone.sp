@@ -17,7 +17,8 @@ rtest test_drive test 1k
 * SOURCE AND LOAD
 * tone_dbm is the power each tone makes available from 50 ohm at the lower level.
 .param tone_dbm=-51 raise_db=0
-.param emf={sqrt(0.4*pwr(10, (tone_dbm + raise_db)/10))}
+* no spaces inside the braces, where signoff looks for tone_dbm when a run sets it
+.param emf={sqrt(0.4*pwr(10,(tone_dbm+raise_db)/10))}
 vtone1 src between 0 sin(0 {emf} 5.45e9)
 vtone2 between 0 0 sin(0 {emf} 5.55e9)
 rsrc src rfin 50

@@ -112,134 +112,229 @@ Rows with conditions of their own (the cascode VCE at 2.75 V and 85 C, standby a
 Results
 -------
 
-Every figure in this table comes from the sign-off run of 2026-12-24 (``signoff run
-signoff/lna.toml``, values and table of its spec report), with lna_core simulated from
-its extracted layout (Magic, capacitance only) and the buffer, test path, coils and
-routes from the schematic. signoff labels these rows "met on the schematic" because
-part of the circuit is schematic. The typical column is tt. The worst column is the
-worst over the five corners, or over 20 mismatch samples at tt for the mismatch rows.
-Rows marked "own" are the project's own and carry its own limit. The other limits are
-the specification's.
+Every figure in this section comes from the sign-off run of 2026-12-25 (``signoff run
+signoff/lna.toml``, values and table of its spec report), with the nominal pin model
+around the macro in every RF bench, lna_core simulated from its extracted layout
+(Magic, capacitance only) and the buffer, test path, coils and routes from the
+schematic. signoff labels these rows "met on the schematic" because part of the
+circuit is schematic; the Source column says extracted core for them and model for
+the chain model's rows. The typical column is tt. The worst column is the worst over
+the five corners, or over 20 mismatch samples at tt for the mismatch rows. Rows marked
+"own" are the project's own and carry its own limit. The other limits are the
+specification's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 14 20 12
+   :widths: 36 13 15 18 10 8
 
    * - Figure
      - Limit
      - Typical
      - Worst
+     - Source
      - Status
    * - S21, least over 5.15 to 5.85 GHz
      - 13 dB or more
-     - 17.91 dB
-     - 14.97 dB (ss_hot)
+     - 21.82 dB
+     - 18.31 dB (ss_hot)
+     - extracted core
      - met
    * - S21, least in band, 20 mismatch samples at tt
      - 13 dB or more
-     - mean 17.76 dB, sigma 0.44 dB
-     - 16.98 dB (sample 8)
+     - mean 21.78 dB, sigma 0.51 dB
+     - 20.90 dB (sample 6)
+     - extracted core
      - met
    * - noise figure from .noise, most over the band
      - 3.5 dB or less
-     - 2.14 dB
-     - 3.17 dB (ss_hot)
+     - 2.29 dB
+     - 3.42 dB (ss_hot)
+     - extracted core
      - met
    * - noise figure at typical (stretch goal)
      - 3.0 dB or less
-     - 2.14 dB
+     - 2.29 dB
      -
+     - extracted core
      - met
    * - S11, most over the band
      - -8 dB or less
-     - -17.33 dB
-     - -10.25 dB (ff_cold)
+     - -18.92 dB
+     - -11.54 dB (ss_hot)
+     - extracted core
      - met
    * - Rollett K, least over 0.1 to 20 GHz
      - above 1
-     - 2087
-     - 950 (ss_hot)
+     - 1.74
+     - 1.50 (ff_cold)
+     - extracted core
      - met
    * - Rollett abs(delta), most over 0.1 to 20 GHz
      - below 1
-     - 0.938
-     - 0.940 (ss_hot)
+     - 0.935
+     - 0.937 (ss_hot)
+     - extracted core
      - met
-   * - bias at 95 % of final, 100 ns supply ramp
+   * - supply current settled within 5 % of final, 100 ns supply ramp
      - 2 us or less
-     - 0.58 us
-     - 1.09 us (ss_cold)
+     - 0.80 us
+     - 1.13 us (ss_cold)
+     - extracted core
      - met
-   * - bias at 95 % of final, 1 us supply ramp
+   * - supply current settled within 5 % of final, 1 us supply ramp
      - 2 us or less
-     - 1.28 us
-     - 1.75 us (ss_cold)
+     - 1.45 us
+     - 1.77 us (ss_cold)
+     - extracted core
      - met
    * - supply power in normal mode, at typical only
      - 22 mW or less
-     - 21.47 mW
+     - 21.10 mW
      -
+     - extracted core
      - met
    * - cascode VCE at 2.75 V and 85 C
      - 1.5 V or less
      - 1.37 V
      - 1.39 V (ss_cold and ss_hot)
+     - extracted core
      - met
    * - gain of a 5.5 GHz tone at -30 dBm in transient
      - 13 dB or more
-     - 18.94 dB
-     - 15.97 dB (ss_cold)
+     - 21.63 dB
+     - 18.64 dB (ss_hot)
+     - extracted core
      - met
    * - test-mode estimate against S21 at 5.5 GHz
      - 1 dB or less
      - 0 (trim point)
-     - 0.28 dB (ss_cold)
+     - 0.33 dB (ss_hot)
+     - extracted core
      - met
    * - test-mode estimate against S21, 20 mismatch samples at tt
      - 1 dB or less
      - see Test-mode accuracy
-     - 0.119 dB (sample 9)
+     - 0.126 dB (sample 7)
+     - extracted core
+     - met
+   * - test-mode estimate against S21 on ideal supply and ground pins (own)
+     - 1 dB or less
+     - 0.29 dB
+     - 0.52 dB (ff_hot)
+     - extracted core
      - met
    * - largest npn13G2 VCE at 2.75 V (own)
      - 1.5 V or less
-     - 1.41 V
-     - 1.48 V (ff_cold)
+     - 1.35 V
+     - 1.42 V (ss_cold)
+     - extracted core
      - met
-   * - bias at 95 % after EN rises on a settled supply (own)
+   * - supply current settled within 5 % after EN rises on a settled supply (own)
      - 2 us or less
-     - 0.52 us
-     - 0.92 us (ss_cold)
+     - 0.71 us
+     - 0.93 us (ss_cold)
+     - extracted core
+     - met
+   * - peak supply current over its final value, both supply ramps (own)
+     - 1.3 or less
+     - 1.00
+     - 1.00 (every corner)
+     - extracted core
+     - met
+   * - peak supply current over its final value after EN rises (own)
+     - 1.3 or less
+     - 1.00
+     - 1.00 (every corner)
+     - extracted core
      - met
    * - supply current with EN low at 2.75 V, TEST low and high (own)
      - 1 uA or less
-     - 0.034 uA
-     - 0.047 uA (ff_hot)
+     - 0.035 uA
+     - 0.048 uA (ff_hot)
+     - extracted core
      - met
    * - test mode with the tone off rejects the part (own)
      - rejected
      - rejected
      - rejected at every corner
+     - extracted core
      - met
    * - test mode accepts a part that meets the specification (own)
      - accepted
      - accepted
      - accepted at every corner
+     - extracted core
+     - met
+   * - S21 greatest less least over the band (own)
+     - 1.5 dB or less
+     - 1.36 dB
+     - 1.72 dB (ff_cold)
+     - extracted core
+     - missed
+   * - K, 0.1 to 20 GHz, no inductance on the ground pin (own)
+     - above 1
+     - 9.04
+     - 7.58 (ff_hot)
+     - extracted core
+     - met
+   * - abs(delta), 0.1 to 20 GHz, no inductance on the ground pin (own)
+     - below 1
+     - 0.935
+     - 0.937 (ss_hot)
+     - extracted core
+     - met
+   * - K, 0.1 to 20 GHz, 0.5 nH on the ground pin (own)
+     - above 1
+     - 0.59
+     - 0.37 (ff_cold)
+     - extracted core
+     - missed
+   * - abs(delta), 0.1 to 20 GHz, 0.5 nH on the ground pin (own)
+     - below 1
+     - 0.935
+     - 1.055 (ff_cold)
+     - extracted core
+     - missed
+   * - S11 over the band, 0.05 nH on the ground pin (own)
+     - -8 dB or less
+     - -19.48 dB
+     - -12.05 dB (ss_hot)
+     - extracted core
+     - met
+   * - S21 over the band, 0.05 nH on the ground pin (own)
+     - 13 dB or more
+     - 21.73 dB
+     - 18.28 dB (ss_hot)
+     - extracted core
+     - met
+   * - S11 over the band, 0.2 nH on the ground pin (own)
+     - -8 dB or less
+     - -17.06 dB
+     - -10.53 dB (ss_hot)
+     - extracted core
+     - met
+   * - S21 over the band, 0.2 nH on the ground pin (own)
+     - 13 dB or more
+     - 21.96 dB
+     - 18.37 dB (ss_hot)
+     - extracted core
      - met
    * - IIP3 at 5.5 GHz from a two-tone transient, tt only (own, stretch goal)
      - -10 dBm or more
-     - -13.52 dBm
+     - not measured
      -
-     - missed
+     - extracted core
+     - not measured
 
-The testmode bench of that run did not yet carry its 1 Tohm node shunt (Design
-failures, "No operating point for one mismatch sample"). The bench as committed was run
-at tt at -40 and 85 C after the shunt was added, and the estimate moved by 0.005 dB at
-most (Crossings, "What the crossings show").
+The run ends with "SIGNOFF OPEN lna (not signed off): 2 passed; open: spec; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals". Every missed row is on
+the pending list with its figure and cause. The two-tone row gives no value: at
+-51 dBm per tone an IM3 product lies only 12.8 dB above the numerical floor at tt,
+where its post needs 20 dB (see the note Linearity for the readings at higher
+levels).
 
-The chain model's rows come from the sign-off run of CI on a clean clone of the same
-design, also of 2026-12-24. The model cascades the input stage, the load and the buffer,
-each simulated in place at the corner with the core extracted, so its figures are
-marked model.
+The chain model cascades the input stage, the load and the buffer, each simulated in
+place at the corner with the core extracted, on ideal supply and ground pins.
 
 .. list-table::
    :header-rows: 1
@@ -250,33 +345,40 @@ marked model.
      - Typical
      - Worst
      - Status
-   * - S21 at 5.5 GHz against the transistors
+   * - S21 at 5.5 GHz against the transistors, ideal pins
      - 0.5 dB or less
-     - 0.002 dB
-     - 0.002 dB (every corner)
+     - 0.008 dB
+     - 0.011 dB (ff_cold)
      - met
+   * - S21 at 5.5 GHz against the transistors, nominal pin model, tt only (own)
+     - 0.5 dB or less
+     - 0.64 dB
+     -
+     - missed
    * - S21 at 5.5 GHz (own)
      - 13 dB or more
-     - 19.31 dB
-     - 16.36 dB (ss_hot)
+     - 22.35 dB
+     - 18.63 dB (ss_hot)
      - met
    * - IIP3 at 5.5 GHz (stretch goal)
      - -10 dBm or more
-     - -14.42 dBm
-     - -19.63 dBm (ff_cold)
+     - -15.11 dBm
+     - -19.70 dBm (ff_cold)
      - missed
    * - noise figure at 5.5 GHz, Friis over the blocks
      -
-     - 1.98 dB
-     - 2.81 dB (ss_hot)
+     - 2.11 dB
+     -
      -
 
-The model's noise figure equals the one from .noise of the whole amplifier to 0.001 dB
-at every corner. Its IIP3 is 0.9 dB below the two-tone transient of the transistors at
-tt (-13.52 dBm), and the input stage alone gives -18.62 dBm there, so the input stage
-sets the intercept.
+At tt the model's noise figure at 5.5 GHz equals, to 0.001 dB, the one from .noise of
+the whole amplifier in the model bench's own deck on the same grid (2.11 dB), and the input stage alone gives an IIP3 of
+-18.36 dBm, so the input stage sets the intercept; the buffer's product opposes it in
+part. With the nominal pin model around each block and the amplifier, the model's
+S21 at 5.5 GHz is 21.86 dB against the amplifier's 22.50 dB; the cause of that gap is
+not yet known, so the model's rows are judged on ideal pins.
 
-The same run gives these figures, which carry no limit.
+The sp bench of the same run prints these figures, which carry no limit.
 
 .. list-table::
    :header-rows: 1
@@ -285,14 +387,14 @@ The same run gives these figures, which carry no limit.
      - Typical
      - Range over the corners
    * - S22, most over the band
-     - -13.25 dB
-     - -14.75 (ss_hot) to -11.67 dB (ff_cold)
-   * - noise figure at 5.5 GHz
-     - 1.98 dB
-     - 1.39 (ff_cold) to 2.81 dB (ss_hot)
+     - -10.61 dB
+     - -12.40 (ss_hot) to -9.24 dB (ff_cold)
+   * - frequency of the S21 peak
+     - 4.65 GHz
+     - 4.40 (ss_cold) to 4.85 GHz (ff_hot)
    * - least input resistance, 0.1 to 5.1 GHz
-     - 7.3 ohm
-     - 3.1 (ss_hot) to 14.4 ohm (ff_cold)
+     - 9.5 ohm
+     - 7.8 (ss_hot) to 14.5 ohm (ff_cold)
 
 Curves
 ------
@@ -304,40 +406,39 @@ and the specification's limit is dashed.
 
 .. figure:: s21.png
 
-   S21 at the five corners, sign-off run of 2026-12-24.
+   S21 at the five corners, sign-off run of 2026-12-25.
 
 .. figure:: s11.png
 
-   S11 at the five corners, sign-off run of 2026-12-24.
+   S11 at the five corners, sign-off run of 2026-12-25.
 
 .. figure:: nf.png
 
    Noise figure from .noise across the band at the five corners, sign-off run of
-   2026-12-24. The noise testbench sweeps the band only.
+   2026-12-25. The noise testbench sweeps the band only.
 
 .. figure:: stability.png
 
    Rollett K and abs(delta) from 0.1 to 20 GHz at the five corners, sign-off run of
-   2026-12-24.
+   2026-12-25.
 
 Start-up
 --------
 
-The start-up waveforms come from ``signoff sim signoff/lna.toml startup --corner
-tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0`` of 2026-12-24 (core extracted), whose
-settling times equal those of the sign-off run. EN is tied to VDD and the supply ramps
-from 0 V in 100 ns or 1 us. The dots mark the 95 % point of each corner's final
-current, and the dashed line is the specification's limit.
+The start-up waveforms come from the startup bench of the sign-off run above (core
+extracted). EN is tied to VDD and the supply ramps from 0 V in 100 ns or 1 us. The
+settling time is read as the time after which the supply current stays within 5 % of
+its final value, and the dots mark it; the dashed line is the specification's limit.
+It is 0.80 us (100 ns ramp) and 1.45 us (1 us ramp) at tt, and 1.13 and 1.77 us at
+worst (ss_cold). The supply current does not overshoot: its peak is its final value
+(1.00 times final) at every corner and ramp, and also after EN rises on a settled
+supply, where it settles in 0.71 us at tt and 0.93 us at worst (ss_cold). Own rows
+hold the peak at 1.3 times the final current or less.
 
 .. figure:: startup.png
 
-   Supply current after a supply ramp of 100 ns and of 1 us at the five corners.
-
-Note that the supply current overshoots as the bias loop settles. The largest peak in
-that run is 146 mA at ff_cold with the 1 us ramp, against a final current of 8.3 mA,
-and it stays above half its peak for about 60 ns. At tt the peak is 66 mA (100 ns
-ramp) and 76 mA (1 us ramp). No row of the specification limits this peak, and the
-supply must be able to deliver it.
+   Supply current after a supply ramp of 100 ns and of 1 us at the five corners,
+   sign-off run of 2026-12-25.
 
 Layout
 ------
@@ -463,27 +564,31 @@ testmode bench at tt as S21 at 5.5 GHz minus the untrimmed estimate. ``make trim
 regenerates it, and it is never adjusted per part.
 
 The temperature enters only through VT, and both detectors share it. Inverting the
-sign-off run's readings with a temperature 10 C off moves the estimate by 0.007 dB at
-most (ff_cold), so the test temperature can stand in for the die temperature.
+sign-off run's readings through ``lna_measure.testmode`` with a temperature 10 C off
+moves the estimate by 0.022 dB at most (ff_cold), so the test temperature can stand
+in for the die temperature.
 
 Gain limit
 ~~~~~~~~~~
 
 The specification's gain row holds S21 over the whole band, while the test estimates
-it at 5.5 GHz. In the sign-off run S21 at 5.5 GHz exceeds the least S21 in band by
-1.27 to 1.42 dB over the five corners and by 1.31 to 1.45 dB over the 20 mismatch
-samples. The estimate is within the 1 dB of the specification's detector rows at every
-corner and sample, and CI holds those rows on every landing. We therefore accept a part
-when
+it at 5.5 GHz. In the sign-off run of 2026-12-25 S21 at 5.5 GHz exceeds the least S21
+in band by 0.48 (ss_hot) to 0.86 dB (ff_cold) over the five corners and by 0.60 to
+0.73 dB over the 20 mismatch samples at tt. The estimate is within the 1 dB of the
+specification's detector rows at every corner and sample, and CI holds those rows on
+every landing. We accept a part when
 
 ::
 
    estimate >= 13 dB + 1.45 dB + 1.0 dB = 15.45 dB
 
-with the band shape taken from the runs and the detector rows' limit as the guard
-band. The least estimate of a good part in the sign-off run is 16.56 dB (ss_hot), so no
-corner of a good part falls below this limit. Note that the test does not see a
-change of the band shape itself, which the design and the corner runs cover.
+with the detector rows' limit as the guard band. The 1.45 dB band-shape margin is the
+largest excess of an earlier design and is kept, as it covers the present 0.86 dB with
+0.59 dB to spare. It can only reject good parts, never pass a failing one, as long as
+S21 at 5.5 GHz exceeds the least S21 in band by no more than 1.45 dB. The least estimate of a good part in
+the sign-off run is 19.13 dB (ss_hot), so no corner of a good part falls below this
+limit. Note that the test does not see a change of the band shape itself, which the
+design and the corner runs cover.
 
 Test-mode accuracy
 ~~~~~~~~~~~~~~~~~~
@@ -554,12 +659,12 @@ the own row on ideal pins holds.
      - -0.16
      - 0.027
 
-Over the 20 mismatch samples at tt the error is +0.023 dB on average with a sigma of
-0.055 dB, and the baselines of the two detectors differ by up to 4.9 mV, which the
-baseline subtraction removes.
+Over the 20 mismatch samples at tt the estimate less S21 at 5.5 GHz is +0.007 dB on
+average with a sigma of 0.065 dB (-0.126 to +0.102 dB), and the baselines of the two
+detectors differ by up to 7.7 mV, which the baseline subtraction removes.
 
 The law error comes from ``signoff sim signoff/lna.toml detector_law --corner
-tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0`` of 2026-12-24, which drives one
+tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0`` of 2026-12-25, which drives one
 detector (schematic) from 5 to 100 mV peak at 5.5 GHz. Each rise, inverted through
 the law above, gives an amplitude 0.89 to 0.90 times the drive (about -0.9 to -1.0 dB)
 over the corners, a loss ahead of the junction that both detectors share. The law
@@ -569,7 +674,7 @@ error is the largest departure from that constant ratio over the drive range.
 
    Left, the detector rise against the drive amplitude at the five corners, with the
    law VT ln I0(A/VT) dotted at -40, 27 and 85 C. Right, the inverted amplitude over
-   the drive. Detector law run of 2026-12-24.
+   the drive. Detector law run of 2026-12-25.
 
 The on-chip checks cannot see an open RFOUT termination, and no testbench covers one,
 so the tester must check its own RFOUT termination.

@@ -25,8 +25,12 @@ benches, and no row reads the compression bench, so the sign-off run leaves it o
 Results
 -------
 
-All figures below are from lna_core simulated from its extracted layout, with the
-buffer and test path from the schematic, at tt, on the commit that adds this note.
+All figures below come from ``make linearity`` of 2026-12-25 on the design as
+committed here: lna_core simulated from its extracted layout, the buffer and test
+path from the schematic, at tt, with the nominal pin model. The two_tone runs are
+``signoff sim -j 2 signoff/lna.toml two_tone --corner tt --samples 0 --at
+tone_dbm=-51,-46``, and the compression run is ``signoff sim -j 1 signoff/lna.toml
+compression --corner tt --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -38,53 +42,52 @@ buffer and test path from the schematic, at tt, on the commit that adds this not
      - IM3 slope to the next level
      - Margin over the empty bins
    * - -51 dBm
-     - 22.77 dB
-     - -107.40, -107.33 dBm
-     - -11.50 dBm
+     - 22.48 dB
+     - -109.42, -109.25 dBm
+     - -10.69 dBm
      - 3.7
-     - 15.0 dB (below the 20 dB the post needs)
+     - 12.8 dB (below the 20 dB the post needs)
    * - -46 dBm
-     - 22.76 dB
-     - -89.00, -88.78 dBm
-     - -13.27 dBm
+     - 22.47 dB
+     - -90.96, -90.69 dBm
+     - -12.47 dBm
      - 4.4
-     - 18.5 dB (below 20 dB)
+     - 16.5 dB (below 20 dB)
    * - -41 dBm
-     - 22.71 dB
-     - -67.13, -66.73 dBm
-     - -16.82 dBm
+     - 22.43 dB
+     - -69.04, -68.67 dBm
+     - -16.00 dBm
      -
-     - 25.3 dB
+     - 23.8 dB
 
-The -51 and -46 dBm rows come from ``signoff sim signoff/lna.toml two_tone
---corner tt``. Its post stopped on the floor margin at -51 dBm, so these two rows
-were read from the same run's records with the margin check switched off in a
-scratch script. The -41 dBm row is a scratch run of the same extracted netlist at
-one level with reltol 1e-5, read by the new post. The previous bench (one level at
--41 dBm, 16 ns of settling, linearize) read -16.84 dBm in ``signoff sim``.
+The post of both two_tone runs stopped on the floor margin at its lower level (-51 and
+-46 dBm), so the iip3_two_tone stretch row gives no value there and ``make linearity``
+ends with an error. The figures in the table were read from the same runs' records by
+``lna_measure.two_tone`` with its margin check switched off in a scratch script, which
+is not committed; the -46 dBm level, recorded by both runs, reads the same in each.
 
-The input P1dB is -30.20 dBm (output -8.44 dBm) against a small-signal gain of
-22.77 dB, from ``signoff sim signoff/lna.toml compression --corner tt`` with the
-levels -45, -40, -34, -31, -28 and then every 2 dB to -12 dBm, before the deck took
-its present levels, which are 1 dB apart around P1dB. The gain falls
-0.15 dB by -34 dBm and 0.65 dB by -31 dBm.
+The input P1dB is -29.65 dBm (output -8.17 dBm) against a small-signal gain of
+22.48 dB. The gain falls 0.14 dB by -34 dBm, 0.55 dB by -31 dBm and 1.26 dB by
+-29 dBm, and 7.87 dB of compression is reached at -20 dBm.
 
 Findings
 --------
 
 * The IM3 products do not grow as a clean cubic. The slope is 3.7 from -51 to
-  -46 dBm and 4.4 from -46 to -41 dBm, so the intercept falls from -11.5 to
-  -16.8 dBm as the level rises. As the chain model found, the buffer's product
+  -46 dBm and 4.4 from -46 to -41 dBm, so the intercept falls from -10.7 to
+  -16.0 dBm as the level rises. As the chain model found, the buffer's product
   opposes the input stage's, and the follower trial below moves the slope, so we
-  read this as a partial cancellation that weakens as the level rises.
+  read this as a partial cancellation that weakens as the level rises. Read where
+  the slope is near 3, which none of these levels is, the intercept is not yet
+  known.
 * The bins at 5.40, 5.50 and 5.60 GHz, which no low-order product reaches, hold
-  content that scales about 3 dB per dB with the input (-130, -122 and -130 dBm at
-  -51 dBm, -101, -92 and -101 dBm at -41 dBm). It did not move with reltol (1e-4
-  to 1e-6) or with a 1 ps step, so it is not the solver's floor. Its cause is not
-  found yet. It keeps the -51 and -46 dBm levels below the post's 20 dB margin.
-* The output at P1dB is -8.4 dBm into 50 ohm, about 120 mV peak, close to what
-  the follower's 2 mA can drive into 50 ohm, so we expect the follower to set the
-  P1dB. A run that reads the cascode collector in the same deck is still to do.
+  content that scales about 3 dB per dB with the input. In an earlier run of this
+  note it did not move with reltol (1e-4 to 1e-6) or with a 1 ps step, so it is not
+  the solver's floor. Its cause is not found yet. It keeps the -51 and -46 dBm
+  levels below the post's 20 dB margin.
+* The output at P1dB is -8.2 dBm into 50 ohm, about 120 mV peak, close to what the
+  follower's 2 mA can drive into 50 ohm, so we expect the follower to set the P1dB.
+  A run that reads the cascode collector in the same deck is still to do.
 
 Per-block budget at tt
 ----------------------
@@ -96,18 +99,23 @@ Per-block budget at tt
      - Current
      - Power at 2.5 V
      - Linearity
-   * - Input stage (Q1, pair and cascode)
-     - 2 mA (Q1) and I2
-     - most of the 20.38 mW idle power
-     - IIP3 -18.62 dBm alone (chain model's block bench, before the core was redrawn)
+   * - Input stage (Q1, Q2 and the cascode)
+     - 2 mA (Q1, design value) and I2 of 3.83 mA (idle bench of the sign-off run of
+       2026-12-25)
+     - about 14.6 mW of the 21.10 mW supply power
+     - IIP3 -18.36 dBm alone (chain model's block bench, sign-off run of 2026-12-25)
    * - Follower
-     - 2 mA sink
-     - 5.0 mW
-     - likely sets P1dB (output -8.4 dBm)
+     - 2 mA sink (design value)
+     - about 5.0 mW
+     - IIP3 +2.16 dBm alone (same run), and likely sets P1dB (output -8.2 dBm)
+
+The rest of the supply power, about 1.5 mW, is the bias and the detector supply.
 
 A trial with the sink at 53 fingers (about 2.5 mA, 1.2 mW more) moved the IM3 of
-both levels: the IIP3 read -13.15 dBm at -51 dBm and -12.18 dBm at -46 dBm, with a
-slope of 2.6 and 0.35 dB more gain (``signoff sim`` two_tone at tt, extracted
-core, margin check switched off as above). The follower's product therefore takes
-part in the cancellation. The trial is not kept yet, because its P1dB, its -41 dBm
-reading, the idle power and the sp rows at the five corners are not run.
+both levels on an earlier design (before the pin model, the detector supply filter
+and the redraw of the core): the IIP3 read -13.15 dBm at -51 dBm and -12.18 dBm at
+-46 dBm, with a slope of 2.6 and 0.35 dB more gain (``signoff sim`` two_tone at tt,
+extracted core, margin check switched off as above). The follower's product therefore
+takes part in the cancellation. The trial is not kept, because its P1dB, its -41 dBm
+reading, the supply power and the sp rows at the five corners are not run, and the
+supply power at tt leaves 0.9 mW inside the 22 mW limit.

@@ -76,63 +76,76 @@ ground rows under Results).
 ## Results
 
 The figures below come from one run of `signoff run signoff/lna.toml` made on
-2026-12-24 with the design as committed here. lna_core is simulated from its
+2026-12-25 with the design as committed here, the nominal pin model around the macro
+in every RF bench. lna_core (pair, cascode, bias, detectors) is simulated from its
 extracted layout (Magic, capacitance only) in every bench, and the blocks outside it
-(buffer, test path, coils and routes) from the schematic. signoff therefore reports
-the rows as met on the schematic. The typical column is the tt run at 2.5 V and 27 C.
-The worst column is the worst over the five corners of the sign-off configuration, or
-over the 20 mismatch samples at tt for the mismatch rows. The test-mode rows come from
-the `signoff sim` runs named under the table, made after a node shunt was added to
-the test-mode bench for convergence and the trim was regenerated. The chain model's
-rows come from the sign-off run of CI on a clean clone, also of 2026-12-24, on the
-same design.
+(buffer, test path, coils and routes) from the schematic, so signoff reports each row
+as met or missed "on the schematic". The Source column says extracted core for these
+rows, and model for the chain model's rows, which cascade blocks simulated the same
+way. The typical column is tt at 2.5 V and 27 C. The worst column is the worst over
+the five corners of the sign-off configuration, or over the 20 mismatch samples at tt
+for the mismatch rows.
 
-| Figure | Limit | Typical | Worst | Status |
-|---|---|---|---|---|
-| S21, least over 5.15 to 5.85 GHz | at least 13 dB | 17.91 dB | 14.97 dB (ss_hot) | met |
-| S21 over the band, 20 mismatch samples at tt | at least 13 dB | sigma 0.44 dB | 16.98 dB | met |
-| noise figure, most over the band | at most 3.5 dB | 2.14 dB | 3.17 dB (ss_hot) | met |
-| noise figure at typical, stretch goal | at most 3.0 dB | 2.14 dB | | met (stretch) |
-| S11, most over the band | at most -8 dB | -17.33 dB | -10.25 dB (ff_cold) | met |
-| Rollett K, least over 0.1 to 20 GHz | above 1 | 2087 | 950 (ss_hot) | met |
-| Rollett abs(delta), most over 0.1 to 20 GHz | below 1 | 0.938 | 0.940 (ss_hot) | met |
-| bias at 95 %, 100 ns supply ramp | at most 2 us | 0.58 us | | met |
-| bias at 95 %, 1 us supply ramp | at most 2 us | 1.28 us | 1.75 us (ss_cold) | met |
-| supply power in normal mode | at most 22 mW | 21.47 mW | | met |
-| cascode VCE at 2.75 V and 85 C | at most 1.5 V | 1.37 V | 1.39 V (ss process) | met |
-| gain of a 5.5 GHz tone at -30 dBm in transient | at least 13 dB | 18.94 dB | 15.97 dB (ss_cold) | met |
-| test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.28 dB (ss_cold) | met |
-| test-mode estimate, 20 mismatch samples at tt | at most 1 dB | sigma 0.033 dB | 0.119 dB | met |
-| model S21 against the transistors at 5.5 GHz | at most 0.5 dB | 0.002 dB | 0.002 dB (every corner) | met |
-| IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | -14.42 dBm | -19.63 dBm (ff_cold) | missed (stretch) |
-| S21 at 5.5 GHz from the model (own row) | at least 13 dB | 19.31 dB | 16.36 dB (ss_hot) | met |
-| largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.41 V | 1.48 V (ff_cold) | met |
-| bias at 95 % after EN rises (own row) | at most 2 us | 0.52 us | 0.92 us (ss_cold) | met |
-| supply current with EN low at 2.75 V, TEST low and high (own row) | at most 1 uA | 0.034 uA | 0.047 uA (ff_hot) | met |
-| test mode with the tone off rejects the part (own row) | rejected | rejected | every corner rejected | met |
-| test mode accepts a compliant part (own row) | accepted | accepted | every corner accepted | met |
-| IIP3 from a two-tone transient at tt (own row, stretch goal) | at least -10 dBm | -13.52 dBm | | missed (stretch) |
+| Figure | Limit | Typical | Worst | Source | Status |
+|---|---|---|---|---|---|
+| S21, least over 5.15 to 5.85 GHz | at least 13 dB | 21.82 dB | 18.31 dB (ss_hot) | extracted core | met |
+| S21 over the band, 20 mismatch samples at tt | at least 13 dB | mean 21.78 dB, sigma 0.51 dB | 20.90 dB (sample 6) | extracted core | met |
+| noise figure, most over the band | at most 3.5 dB | 2.29 dB | 3.42 dB (ss_hot) | extracted core | met |
+| noise figure at typical, stretch goal | at most 3.0 dB | 2.29 dB | | extracted core | met (stretch) |
+| S11, most over the band | at most -8 dB | -18.92 dB | -11.54 dB (ss_hot) | extracted core | met |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 1.74 | 1.50 (ff_cold) | extracted core | met |
+| Rollett abs(delta), most over 0.1 to 20 GHz | below 1 | 0.935 | 0.937 (ss_hot) | extracted core | met |
+| supply current settled within 5 % of final, 100 ns supply ramp | at most 2 us | 0.80 us | 1.13 us (ss_cold) | extracted core | met |
+| supply current settled within 5 % of final, 1 us supply ramp | at most 2 us | 1.45 us | 1.77 us (ss_cold) | extracted core | met |
+| supply power in normal mode | at most 22 mW | 21.10 mW | | extracted core | met |
+| cascode VCE at 2.75 V and 85 C | at most 1.5 V | 1.37 V | 1.39 V (ss_cold, ss_hot) | extracted core | met |
+| gain of a 5.5 GHz tone at -30 dBm in transient | at least 13 dB | 21.63 dB | 18.64 dB (ss_hot) | extracted core | met |
+| test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.33 dB (ss_hot) | extracted core | met |
+| test-mode estimate, 20 mismatch samples at tt | at most 1 dB | mean 0.053 dB | 0.126 dB (sample 7) | extracted core | met |
+| model S21 against the transistors at 5.5 GHz, ideal pins | at most 0.5 dB | 0.008 dB | 0.011 dB (ff_cold) | model | met |
+| IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | -15.11 dBm | -19.70 dBm (ff_cold) | model | missed (stretch) |
+| IIP3 from a two-tone transient at tt (own row, stretch goal) | at least -10 dBm | not measured | | extracted core | not measured (stretch) |
+| S21 at 5.5 GHz from the model (own row) | at least 13 dB | 22.35 dB | 18.63 dB (ss_hot) | model | met |
+| model S21 against the transistors at 5.5 GHz, nominal pins, tt (own row) | at most 0.5 dB | 0.64 dB | | model | missed |
+| largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.35 V | 1.42 V (ss_cold) | extracted core | met |
+| supply current settled within 5 % after EN rises (own row) | at most 2 us | 0.71 us | 0.93 us (ss_cold) | extracted core | met |
+| peak supply current over final, both supply ramps (own row) | at most 1.3 | 1.00 | 1.00 (every corner) | extracted core | met |
+| peak supply current over final after EN rises (own row) | at most 1.3 | 1.00 | 1.00 (every corner) | extracted core | met |
+| supply current with EN low at 2.75 V, TEST low and high (own row) | at most 1 uA | 0.035 uA | 0.048 uA (ff_hot) | extracted core | met |
+| test mode with the tone off rejects the part (own row) | rejected | rejected | every corner rejected | extracted core | met |
+| test mode accepts a compliant part (own row) | accepted | accepted | every corner accepted | extracted core | met |
+| test-mode estimate on ideal pins (own row) | at most 1 dB | 0.29 dB | 0.52 dB (ff_hot) | extracted core | met |
+| S21 greatest less least over the band (own row) | at most 1.5 dB | 1.36 dB | 1.72 dB (ff_cold) | extracted core | missed |
+| K, 0.1 to 20 GHz, no inductance on the ground pin (own row) | above 1 | 9.04 | 7.58 (ff_hot) | extracted core | met |
+| abs(delta), 0.1 to 20 GHz, no inductance on the ground pin (own row) | below 1 | 0.935 | 0.937 (ss_hot) | extracted core | met |
+| K, 0.1 to 20 GHz, 0.5 nH on the ground pin (own row) | above 1 | 0.59 | 0.37 (ff_cold) | extracted core | missed |
+| abs(delta), 0.1 to 20 GHz, 0.5 nH on the ground pin (own row) | below 1 | 0.935 | 1.055 (ff_cold) | extracted core | missed |
+| S11 over the band, 0.05 nH on the ground pin (own row) | at most -8 dB | -19.48 dB | -12.05 dB (ss_hot) | extracted core | met |
+| S21 over the band, 0.05 nH on the ground pin (own row) | at least 13 dB | 21.73 dB | 18.28 dB (ss_hot) | extracted core | met |
+| S11 over the band, 0.2 nH on the ground pin (own row) | at most -8 dB | -17.06 dB | -10.53 dB (ss_hot) | extracted core | met |
+| S21 over the band, 0.2 nH on the ground pin (own row) | at least 13 dB | 21.96 dB | 18.37 dB (ss_hot) | extracted core | met |
 
-The test-mode figures are from `signoff sim signoff/lna.toml testmode --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20` and `signoff sim signoff/lna.toml
-testmode_tone_off --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` of 2026-12-24.
-The first was stopped once the five corners and the 20 samples at tt had finished,
-before the samples at the other corners, which no row uses. The DC ratio is 0.029
-(ss_hot) to 0.039 (ff_cold) at the five corners, inside the accept window of 0.022 to
-0.046.
+The sp bench of the same run prints, as design figures without a limit, S22 of
+-10.61 dB at tt and -9.24 dB at worst (ff_cold) over the band, and the S21 peak at
+4.65 GHz at tt, from 4.40 GHz (ss_cold) to 4.85 GHz (ff_hot). The peak still lies
+below the band at every corner, which is what the flatness row reads. The two-tone
+row gives no value because at -51 dBm per tone an IM3 product lies only 12.8 dB above
+the numerical floor at tt, where the post needs 20 dB; the readings at higher levels
+are in the note Linearity.
 
-S22, printed by the sp bench as a design figure in the sign-off run, is -13.2 dB at tt
-and -11.7 dB at worst (ff_cold). The idle bench (`signoff sim signoff/lna.toml idle
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` of 2026-12-24, extracted core)
-gives I2 of 4.00 mA at tt, from 2.71 mA (ss_cold) to 5.57 mA (ff_hot), with I2 over
-the reference current within -5.9 and +5.2 % of its tt value.
+The run ends with
 
-With the pending list as committed, the sign-off verdict is SIGNOFF OPEN. The list
-holds the low-gain setting, which is later work, the stretch goals of IIP3, the
-targets of the corner rework that were missed after three attempts, and the supply
-current overshoot at start-up, which no row limits. The same benches at the
-crossings of the specification's ranges, and the mismatch samples at -40 and 85 C,
-are recorded in the notes Crossings. The input noise sources are in Noise
+    SIGNOFF OPEN lna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The lock check passes and every row of the specification's locked table is met. The
+misses are on the pending list, which CI prints: the in-band flatness at ff_cold, K
+and abs(delta) with 0.5 nH on the ground pin (so more ground inductance than the
+nominal 0.1 nH is not covered, though 0.2 nH keeps S11 and S21 inside their limits),
+the chain model's agreement with the pin model around its blocks, the stretch goals of
+IIP3, the targets of the corner rework that were missed after three attempts (Lg and
+the gain spread), the low-gain setting, which is later work, and a listed miss of the
+noise temperature test. The same benches at the crossings of the specification's
+ranges are recorded in the note Crossings, the input noise sources in Noise
 contributions, the drawn core in Layout of lna_core, the review findings in Design
 review and the failures met on the way in Design failures.
 
