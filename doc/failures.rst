@@ -630,3 +630,17 @@ the model bench writes for each fixture and checks that no element name is given
 twice. The model bench then ran at tt again (``signoff sim`` of model at tt,
 2026-12-25, extracted core): 0.0076 dB from the whole amplifier's S21 at 5.5 GHz on
 ideal pins, and 0.64 dB with the nominal pin model.
+
+make linearity never reached its second level
+---------------------------------------------
+
+``make linearity`` stopped with "the deck of bench two_tone never uses {tone_dbm},
+which this row or its corners set", so the three-level reading had not been run from
+the make target. signoff looks for a run's parameter in the deck's expressions, and
+reads a ``.param`` value only up to its first space, so it missed tone_dbm inside
+``{sqrt(0.4*pwr(10, (tone_dbm + raise_db)/10))}``.
+
+Fix: the expression is written without spaces, with a comment beside it. The make
+target then ran both levels (Linearity, "Results"). Its two_tone posts still stop on
+the floor margin at -51 and -46 dBm, so the target ends with an error, as a check that
+gives no value must.
