@@ -466,5 +466,5 @@ worked through the same cases as above.
   window of the DC ratio is 0.022 to 0.046, from the corner extremes of 0.028
   (ss_hot) and 0.038 (ff_cold) plus 20 %, as the testmode bench printed them in the
   sign-off run of the first circuit on 2026-12-23. The final design's ratio stays
-  within 0.029 to 0.039 at the five corners (testmode bench, `signoff sim` of
-  2026-12-24) and within 0.031 to 0.037 at the crossings (Crossings).
+  within 0.029 to 0.040 at the five corners (testmode bench, sign-off run of
+  2026-12-25) and within 0.031 to 0.038 at the crossings (Crossings).
