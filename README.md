@@ -137,6 +137,11 @@ The run ends with
 
     SIGNOFF OPEN lna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
+and `signoff run signoff/lna_core.toml` of the same day, which judges the drawn core
+alone (DRC, LVS, extraction and its collector current), ends with
+
+    SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals
+
 The lock check passes and every row of the specification's locked table is met. The
 misses are on the pending list, which CI prints: the in-band flatness at ff_cold, K
 and abs(delta) with 0.5 nH on the ground pin (so more ground inductance than the
