@@ -60,7 +60,10 @@ and the buffer and test path from the schematic. The benches are sp, noise, idle
 standby, startup, startup_enable, tran, detector_law, testmode and testmode_tone_off,
 each at the six corners above. Rows with their own conditions (standby at 2.75 V with
 TEST low and high, the cascode VCE at 2.75 V and 85 C, both supply ramps of startup,
-the test mode on ideal pins) were run at those conditions within each corner.
+the test mode on ideal pins) were run at those conditions within each corner. The
+test mode on ideal pins was run here before the pin model kept its 1 mohm and 1 fH at
+pin_scale 0 (Design failures, "The ideal-pin testmode run that did not finish"); at
+the five sign-off corners that change moved the figure by 0.005 dB at most.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -288,3 +291,7 @@ the design as committed (lna_core extracted, nominal pin model), on 2026-12-25:
   estimate less S21 at 5.5 GHz is +0.032 dB on average (sigma 0.064 dB) and 0.117 dB
   at most in magnitude at -40 C, and +0.003 dB (sigma 0.063 dB) and 0.130 dB at most
   at 85 C. The DC ratio is 0.0354 to 0.0360 at -40 C and 0.0320 to 0.0326 at 85 C.
+  The variant of the same run on ideal supply and ground pins finished at 85 C
+  (0.32 dB) but not at -40 C, where signoff stopped it after 30 minutes. After the
+  fix in Design failures ("The ideal-pin testmode run that did not finish") it ran at
+  -40 C without samples and read 0.24 dB.

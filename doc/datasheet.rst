@@ -220,7 +220,7 @@ specification's.
    * - test-mode estimate against S21 on ideal supply and ground pins (own)
      - 1 dB or less
      - 0.29 dB
-     - 0.52 dB (ff_hot)
+     - 0.51 dB (ff_hot)
      - extracted core
      - met
    * - largest npn13G2 VCE at 2.75 V (own)
@@ -598,7 +598,7 @@ with TEST low, both behind the nominal pin model, so the error below includes th
 mode's loading, the compression at the test level, the injection's residual between DC
 and 5.5 GHz, the ground pin's share and the detector law. These parts are not measured
 separately. All figures come from the testmode readings of the sign-off run, except the
-law error. On ideal pins the same bench gives errors of 0.01 to 0.52 dB (ff_hot), which
+law error. On ideal pins the same bench gives errors of 0.01 to 0.51 dB (ff_hot), which
 the own row on ideal pins holds.
 
 .. list-table::

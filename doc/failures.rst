@@ -644,3 +644,25 @@ Fix: the expression is written without spaces, with a comment beside it. The mak
 target then ran both levels (Linearity, "Results"). Its two_tone posts still stop on
 the floor margin at -51 and -46 dBm, so the target ends with an error, as a check that
 gives no value must.
+
+The ideal-pin testmode run that did not finish
+----------------------------------------------
+
+The testmode bench with 20 mismatch samples at tt at -40 and 85 C (``signoff sim``
+of 2026-12-25, extracted core) converged for every sample, but its variant on ideal
+supply and ground pins at -40 C had not finished after signoff's 30 minutes. Scratch
+copies of that deck showed no oscillation: RFIN and RFOUT were flat before the tone,
+and the tone region read as expected. The transient only ran slowly, about 8000
+points in 327 s before the tone and twice the cost a point after it. With pin_scale
+at 0 the pin model's resistors were zero, which ngspice sets to 1e-12 ohm, and its
+inductors zero. The same deck with 1 mohm and 1 fH in their place reached 120 ns in
+76 s against 956 s.
+
+Fix: the pin model keeps 1 mohm and 1 fH at pin_scale 0, a floor that moves nothing
+at 5.5 GHz or in the 8 mA supply current by more than tens of microvolts. The
+model bench's decks on ideal pins, which had the same zero values, take them too.
+After the fix, ``signoff sim signoff/lna.toml testmode --corner tt --samples 0 --at
+temp=-40`` (2026-12-25, extracted core) ran both variants in 2 minutes, and the
+estimate on ideal pins was 0.24 dB from S21 at 5.5 GHz. The sign-off run of the same
+day, made with the floor, moved the ideal-pin figure at the five corners by 0.005 dB
+at most and no other figure by more than 0.0002 dB.

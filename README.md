@@ -114,7 +114,7 @@ for the mismatch rows.
 | supply current with EN low at 2.75 V, TEST low and high (own row) | at most 1 uA | 0.035 uA | 0.048 uA (ff_hot) | extracted core | met |
 | test mode with the tone off rejects the part (own row) | rejected | rejected | every corner rejected | extracted core | met |
 | test mode accepts a compliant part (own row) | accepted | accepted | every corner accepted | extracted core | met |
-| test-mode estimate on ideal pins (own row) | at most 1 dB | 0.29 dB | 0.52 dB (ff_hot) | extracted core | met |
+| test-mode estimate on ideal pins (own row) | at most 1 dB | 0.29 dB | 0.51 dB (ff_hot) | extracted core | met |
 | S21 greatest less least over the band (own row) | at most 1.5 dB | 1.36 dB | 1.72 dB (ff_cold) | extracted core | missed |
 | K, 0.1 to 20 GHz, no inductance on the ground pin (own row) | above 1 | 9.04 | 7.58 (ff_hot) | extracted core | met |
 | abs(delta), 0.1 to 20 GHz, no inductance on the ground pin (own row) | below 1 | 0.935 | 0.937 (ss_hot) | extracted core | met |
