@@ -665,4 +665,4 @@ After the fix, ``signoff sim signoff/lna.toml testmode --corner tt --samples 0 -
 temp=-40`` (2026-12-25, extracted core) ran both variants in 2 minutes, and the
 estimate on ideal pins was 0.24 dB from S21 at 5.5 GHz. The sign-off run of the same
 day, made with the floor, moved the ideal-pin figure at the five corners by 0.005 dB
-at most and no other figure by more than 0.0002 dB.
+at most and no other figure by more than 0.001 dB (or dBm).
