@@ -101,7 +101,7 @@ for the mismatch rows.
 | cascode VCE at 2.75 V and 85 C | at most 1.5 V | 1.37 V | 1.39 V (ss_cold, ss_hot) | extracted core | met |
 | gain of a 5.5 GHz tone at -30 dBm in transient | at least 13 dB | 21.63 dB | 18.64 dB (ss_hot) | extracted core | met |
 | test-mode estimate against S21 at 5.5 GHz | at most 1 dB | 0.00 dB (trim point) | 0.33 dB (ss_hot) | extracted core | met |
-| test-mode estimate, 20 mismatch samples at tt | at most 1 dB | mean 0.053 dB | 0.126 dB (sample 7) | extracted core | met |
+| test-mode estimate, 20 mismatch samples at tt | at most 1 dB | mean of the magnitudes 0.053 dB | 0.126 dB (sample 7) | extracted core | met |
 | model S21 against the transistors at 5.5 GHz, ideal pins | at most 0.5 dB | 0.008 dB | 0.011 dB (ff_cold) | model | met |
 | IIP3 at 5.5 GHz from the model, stretch goal | at least -10 dBm | -15.11 dBm | -19.70 dBm (ff_cold) | model | missed (stretch) |
 | IIP3 from a two-tone transient at tt (own row, stretch goal) | at least -10 dBm | not measured | | extracted core | not measured (stretch) |
@@ -142,7 +142,9 @@ alone (DRC, LVS, extraction and its collector current), ends with
 
     SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals
 
-The lock check passes and every row of the specification's locked table is met. The
+The lock check passes and every row of the specification's locked table is met. (In a
+clone with no lock folder of the specification beside it, as in CI's clean clone,
+signoff prints the lock check as not applicable, and its verdict line says so.) The
 misses are on the pending list, which CI prints: the in-band flatness at ff_cold, K
 and abs(delta) with 0.5 nH on the ground pin (so more ground inductance than the
 nominal 0.1 nH is not covered, though 0.2 nH keeps S11 and S21 inside their limits),
