@@ -23,7 +23,6 @@ def test_deck_with_an_error_fails(tmp_path, ngspice):
         bench.simulate(tmp_path, "broken", deck)
 
 
-
 def element_names(text):
     """Instance names of a deck's top level, outside .control and subcircuits, lower case."""
     names, depth, control = [], 0, False
