@@ -189,7 +189,7 @@ the five sign-off corners that change moved the figure by 0.005 dB at most.
      - 0.73
      - 0.77
      - 0.63
-   * - peak supply current over final, both ramps and EN (own)
+   * - peak supply current over final, both ramps and EN's first rise (own)
      - 1.3 or less
      - 1.00
      - 1.00

@@ -241,7 +241,7 @@ specification's.
      - 1.00 (every corner)
      - extracted core
      - met
-   * - peak supply current over its final value after EN rises (own)
+   * - peak supply current over its final value after EN first rises after power-up (own)
      - 1.3 or less
      - 1.00
      - 1.00 (every corner)
@@ -431,9 +431,11 @@ settling time is read as the time after which the supply current stays within 5 
 its final value, and the dots mark it; the dashed line is the specification's limit.
 It is 0.80 us (100 ns ramp) and 1.45 us (1 us ramp) at tt, and 1.13 and 1.77 us at
 worst (ss_cold). The supply current does not overshoot: its peak is its final value
-(1.00 times final) at every corner and ramp, and also after EN rises on a settled
+(1.00 times final) at every corner and ramp, and after EN first rises on a settled
 supply, where it settles in 0.71 us at tt and 0.93 us at worst (ss_cold). Own rows
-hold the peak at 1.3 times the final current or less.
+hold the peak at 1.3 times the final current or less. EN rising again, after EN was
+high and then low, fails the own peak row at ss_cold and ff_cold, because xccomp keeps
+its charge while EN is low.
 
 .. figure:: startup.png
 

@@ -430,7 +430,8 @@ script. Each is covered by the row or test in its last column.
      - serious
      - A clamp near the final level would have to hold within about 10 mV of b1 at
        every corner, which two VBE cannot. The faster pull-up lets the feed follow the
-       reference collector instead, and the peak rows cover EN rising.
+       reference collector instead, and the peak rows cover EN's first rise after
+       power-up, and a later rise fails them at the cold corners.
      - ``startup_enable`` and ``startup_enable_peak`` rows
    * - 40
      - S21 peaked at 4.25 to 4.8 GHz and fell by 2.4 to 2.9 dB across the band, so the

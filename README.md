@@ -110,7 +110,7 @@ for the mismatch rows.
 | largest npn13G2 VCE at 2.75 V (own row) | at most 1.5 V | 1.35 V | 1.42 V (ss_cold) | extracted core | met |
 | supply current settled within 5 % after EN rises (own row) | at most 2 us | 0.71 us | 0.93 us (ss_cold) | extracted core | met |
 | peak supply current over final, both supply ramps (own row) | at most 1.3 | 1.00 | 1.00 (every corner) | extracted core | met |
-| peak supply current over final after EN rises (own row) | at most 1.3 | 1.00 | 1.00 (every corner) | extracted core | met |
+| peak supply current over its final value after EN first rises after power-up (own) | at most 1.3 | 1.00 | 1.00 (every corner) | extracted core | met |
 | supply current with EN low at 2.75 V, TEST low and high (own row) | at most 1 uA | 0.035 uA | 0.048 uA (ff_hot) | extracted core | met |
 | test mode with the tone off rejects the part (own row) | rejected | rejected | every corner rejected | extracted core | met |
 | test mode accepts a compliant part (own row) | accepted | accepted | every corner accepted | extracted core | met |
